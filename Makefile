@@ -4,21 +4,28 @@ PYTHON ?= python3
 CONFIG = signoff/vco.toml
 CORNER ?= tt
 
-.PHONY: all sizing osc negr trim bands drift test signoff check clean
+.PHONY: all setup sizing blocks osc negr trim bands drift test signoff check clean
 
 all: sizing test
 
+# Python packages that the scripts and tests import
+setup:
+	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -r requirements.txt
+
 # gm/ID tables and the pair's sizes
-sizing:
+sizing: setup
 	$(PYTHON) -m vco.gmid
-	$(PYTHON) -m vco.sizing > vco/sizing.txt
-	cat vco/sizing.txt
+	$(PYTHON) -m vco.sizing
+
+# block benches at one corner
+blocks: setup
+	$(PYTHON) -m vco.blocks --corner $(CORNER)
 
 # one bench at one corner while designing
-osc negr trim bands drift:
+osc negr trim bands drift: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-test:
+test: setup
 	$(PYTHON) -m pytest -v tests
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

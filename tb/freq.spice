@@ -40,6 +40,7 @@ Ikick xdut.tankn xdut.tankp PULSE(0 {kick_current} 0 1p 1p 50p 1)
 .save v(outp) v(outn)
 
 .control
+set num_threads=1
 set filetype=binary
 tran 5p 25n 0 10p
 write freq.raw

@@ -34,6 +34,7 @@ Xload outp outn 0 divider_input
 Iprobe xdut.tankn xdut.tankp dc 0 ac 1
 
 .control
+set num_threads=1
 op
 ac lin 801 1.5g 3.5g
 

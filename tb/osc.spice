@@ -38,6 +38,7 @@ Xload outp outn 0 divider_input
 Ikick xdut.tankn xdut.tankp PULSE(0 {kick_current} 10n 1p 1p 50p 1)
 
 .control
+set num_threads=1
 set filetype=binary
 tran 5p 250n 0 10p
 write osc.raw

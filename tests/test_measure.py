@@ -395,3 +395,14 @@ def test_cli_missing_raw_fails(tmp_path):
     code, lines = run_cli(tmp_path / "run")
     assert code != 0
     assert lines and lines[0].startswith("error:")
+
+
+def test_gate_to_bulk_counts_for_bank_switches_and_varactors_only():
+    def device(name, drain, source):
+        return measure.Device(name, "nfet", "g", drain, source, "0", False)
+
+    assert measure.switch_or_varactor(device("xdut.xbank.xu7.xm1", "a", "b"), "vco_bank_unit")
+    assert measure.switch_or_varactor(device("xdut.xvaractor.xmp1", "tune", "tune"), "vco_varactor")
+    # a tail device named as a switch, and the bank's bias puller, are neither
+    assert not measure.switch_or_varactor(device("xdut.xtail.xmnb_switch", "nbias", "feed"), "vco_tail")
+    assert not measure.switch_or_varactor(device("xdut.xbank.xb3.xm1", "pull", "0"), "vco_bank_bias")

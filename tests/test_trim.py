@@ -160,7 +160,8 @@ def test_cli(tmp_path):
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["code"] == "8"
     assert float(figures["margin_low_mhz"]) == pytest.approx(29, abs=0.02)
-    assert float(figures["margin_high_mhz"]) == pytest.approx(31, abs=0.02)
+    # code 8 tops out at 2516 MHz: 2516 - 16 guard - 2480
+    assert float(figures["margin_high_mhz"]) == pytest.approx(20, abs=0.02)
 
 
 def test_cli_bad_file_fails(tmp_path):

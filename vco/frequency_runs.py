@@ -76,7 +76,7 @@ def deck_body():
 
 def run(session, points, name):
     """Simulate each point in one ngspice session and return its frequency in GHz."""
-    control = [".control", "set filetype=binary"]
+    control = [".control", "set num_threads=1", "set filetype=binary"]
     for index, point in enumerate(points):
         # alterparam needs a reset, and the reset restores .temp, so temp is set after it
         control += [f"alterparam code={point.code}", f"alterparam vtune={point.vtune}", f"alterparam vdd={point.vdd}",

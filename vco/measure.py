@@ -357,10 +357,13 @@ def _positional(words):
     return nodes
 
 
+BANK_SWITCH_CELL = "vco_bank_unit"
+
+
 def switch_or_varactor(device, cell):
-    """Default test for devices whose gate-to-bulk voltage also counts."""
-    leaf = device.name.rsplit(".", 1)[-1]
-    return device.drain == device.source or "sw" in leaf or "sw" in cell or "bank" in cell
+    """Devices whose gate-to-bulk voltage also counts: varactors, whose drain and source are one
+    node, and the switches of the bank's units."""
+    return device.drain == device.source or cell == BANK_SWITCH_CELL
 
 
 def mos_devices(netlist_paths, top_instances=None, include_gb=switch_or_varactor):

@@ -1,0 +1,57 @@
+tail current, headroom and enable time
+
+* models, temperature and vdd of the corner are put here by vco.blocks
+
+.include ../../spice/vco_tail.spice
+
+* supply, reference and enable as the chip drives them
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Rref vdd iref 1Meg
+Ven en_drive 0 dc {vdd} pulse(0 {vdd} 2n 100p 100p 1u 2u)
+Ren en_drive en 1k
+
+* the pair's source node
+Vtail tail 0 0.7
+X1 tail nbias iref en vdd 0 vco_tail
+
+.control
+set num_threads=1
+
+* tail current against the tail node, en high
+dc Vtail 0.3 1.2 0.01
+meas dc sink_055 find i(Vtail) at=0.55
+meas dc sink_070 find i(Vtail) at=0.7
+meas dc sink_120 find i(Vtail) at=1.2
+let itail_055_ma = -sink_055*1e3
+let itail_070_ma = -sink_070*1e3
+let itail_120_ma = -sink_120*1e3
+print itail_055_ma itail_070_ma itail_120_ma
+
+* saturation margins with the tail node at 0.55 V
+alter Vtail dc=0.55
+op
+let mirror_margin_v = @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin_v = @m.x1.xmcas.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
+let mirror_vds_v = @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vds]
+let nbias_ua = @m.x1.xmnb_diode.msky130_fd_pr__nfet_01v8[id]*1e6
+let bias_ua = -i(Vdd)*1e6
+print mirror_margin_v cascode_margin_v mirror_vds_v nbias_ua bias_ua
+
+* enable from the disabled operating point, tail node at 0.7 V
+alter Vtail dc=0.7
+tran 5p 60n
+meas tran en_mid when v(en)={vdd/2} rise=1
+meas tran sink_final avg i(Vtail) from=50n to=60n
+let at_10ns = en_mid + 10n
+meas tran sink_10ns find i(Vtail) at=$&at_10ns
+let sink_90 = 0.9*sink_final
+meas tran reach_90 when i(Vtail)=$&sink_90 fall=1
+meas tran sink_peak min i(Vtail) from=0 to=60n
+let itail_10ns_ma = -sink_10ns*1e3
+let enable_ratio = sink_10ns/sink_final
+let t90_ns = (reach_90 - en_mid)*1e9
+let overshoot_pct = (sink_peak/sink_final - 1)*100
+print itail_10ns_ma enable_ratio t90_ns overshoot_pct
+.endc
+.end
