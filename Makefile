@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/vco.toml
 CORNER ?= tt
 
-.PHONY: all setup sizing blocks osc negr trim bands drift test signoff check clean
+.PHONY: all setup sizing blocks plots osc negr trim bands drift test signoff check clean
 
 all: sizing test
 
@@ -20,6 +20,10 @@ sizing: setup
 # block benches at one corner
 blocks: setup
 	$(PYTHON) -m vco.blocks --corner $(CORNER)
+
+# datasheet curves, committed in doc/
+plots: setup
+	$(PYTHON) -m vco.plots --corner $(CORNER)
 
 # one bench at one corner while designing
 osc negr trim bands drift: setup

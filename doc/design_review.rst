@@ -96,12 +96,15 @@ eased to close a finding.
      - vco_top holds series wiring resistors for the pair, bank and varactor branches, from squares and the
        met4 sheet resistance. negr splits the pair from the rest of the tank at the pair's wiring
        resistors, so the bank and varactor wiring counts as tank loss.
-     - negative_conductance, whose tank loss includes the wiring resistors.
+     - negative_conductance, whose tank loss includes the wiring resistors, and the project's own row
+       tank_wiring_loss, which fails if the bank and varactor wiring carries none of that loss (4.3% of it
+       at ss_hot, code 15, 1.5 V on the schematic).
    * - 12
      - If a reset between runs drew the kit's mismatch terms again, the trim's 32 tester counts would come
-       from different dies and the picked code would never be checked on the die it was picked for.
-     - Would hide a mismatch failure of tuning_coverage_mismatch
+       from different dies and the picked code would never be checked on the die it was picked for. The
+       case did not occur: ngspice-45 on this machine kept the same mismatch draw across alterparam and
+       reset with a fixed seed.
+     - None found, guarded
      - The trim bench runs the first tester point again in its second ngspice session, after the code has
-       been picked, and fails unless the frequency is identical. A run of ngspice-45 on this machine kept
-       the same mismatch draw across alterparam and reset with a fixed seed.
-     - tuning_coverage_mismatch, through the trim bench's repeat check.
+       been picked, and fails unless the frequency is identical.
+     - tests/test_mismatch_reset.py, and tuning_coverage_mismatch through the trim bench's repeat check.

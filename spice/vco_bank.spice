@@ -3,7 +3,7 @@
 * one LSB unit
 .subckt vco_bank_unit tankp tankn bit bias vss
 * 75.5 fF each, top plate on the switch node
-* Cu is 7.5 fF above the 68 fF of the plan, so that the step (on less off) is 64 fF, 23 MHz at code 7.
+* Cu is 75.5 fF, so that the step (on less off residue) is 64 fF, about 25 MHz at code 7.
 XC1 a tankp sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
 XC2 b tankn sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
 * W = 18 um for Q 42 at tt and 26 at ss_hot, at 11 fF of off residue a side.

@@ -58,5 +58,15 @@ let f0_ghz = f0/1e9
 let gpair_ms = gpair_f0*1e3
 let gtank_ms = gtank_f0*1e3
 print f0_ghz gpair_ms gtank_ms gm_ratio
+
+* share of the tank loss in the bank and varactor wiring
+let rbank = @r.xdut.rwire_bank_p[resistance]
+let rvaractor = @r.xdut.rwire_varactor_p[resistance]
+let pbank = (mag(v(xdut.tankp) - v(xdut.bankp))^2 + mag(v(xdut.tankn) - v(xdut.bankn))^2)/rbank
+let pvaractor = (mag(v(xdut.tankp) - v(xdut.varp))^2 + mag(v(xdut.tankn) - v(xdut.varn))^2)/rvaractor
+let wiring_share = (pbank + pvaractor)/(gtank*mag(vd)^2)
+meas ac wiring_share_f0 find wiring_share at=f0
+let wiring_pct = wiring_share_f0*100
+print wiring_pct
 .endc
 .end

@@ -88,7 +88,7 @@ foreach code 0 1 7 15
   * switch stress in steady swing, all units off and all on
   if $code = 0 or $code = 15
     tran 2p 5n 3n
-    let gate = v(b3)
+    let gate = v(x1.gate3)
     let drain = v(x1.xu14.a)
     let source = v(x1.xu14.b)
     let channel = abs(gate - drain)
