@@ -44,7 +44,7 @@ samples at tt. The core is not drawn yet, so no figure comes from an extracted l
 | function_mismatch, buffer swing | at least 0.3 V | 1.62 V | tt, sample 4 |
 | supply_current | at most 10 mA | 6.37 mA | tt, code 15, 1.5 V |
 | oxide_voltage | at most 1.98 V | 1.980 V | ff_cold, enable inverter at the 1.98 V supply |
-| tank_wiring_loss, own row | at least 1% | 3.5% | ss_hot, code 0, 0.3 V |
+| tank_wiring_loss, own row | at least 1% | 2.68% | ff_cold, code 0, 0.3 V |
 | model_agreement | at most 2% | not measured | the model is not built yet |
 | phase_noise (stretch) | at most -110 dBc/Hz | not measured | the model is not built yet |
 | temperature_drift (stretch) | at most 1.5% | 2.74%, missed | ss_hot |
@@ -62,7 +62,8 @@ C-V lies between 1.0 and 1.4 V, where Kvco reaches about -420 MHz/V on code 0.
 At tt, code 7 and 1.2 V, the osc bench of the same run gives 2.425 GHz, 1.59 V differential
 peak-to-peak at the buffer and 6.37 mA with the reference current. The osc bench simulates at
 0.083 s per simulated ns (20.8 s for its 250 ns transient, one ngspice thread, tt, code 7, 1.2 V). The
-whole CI, `bash .ci/run` on a clean clone, took CI_WALL_TIME on this machine's 8 cores.
+whole CI, `bash .ci/run` on a clean clone, took 4 min 51 s on this machine's 8 cores (34 min of CPU
+time), inside the 30 minutes that it aims at.
 
 ## Using the macro
 
