@@ -1,7 +1,9 @@
 * centre-tapped tank inductor model
 
 .subckt vco_tank tankp tankn vdd
-* L_diff 2.5 nH as two halves of L_half/(1+k), so the differential mode sees L_half = 1.25 nH a side
+* L_diff 2.5 nH lies above the 1.8 nH that start-up needs at Q = 10 for a ratio of 2.5 at ss_hot
+* and well below the 7.3 nH where the fixed MIM would run out, both from the sizing script.
+* It is written as two halves of L_half/(1+k), so the differential mode sees L_half = 1.25 nH a side.
 * L2 is written from the centre tap outward, so that its dot follows the differential current
 L1 tankp mid_p 0.8333n
 L2 mid_n tankn 0.8333n
