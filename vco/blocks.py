@@ -15,13 +15,12 @@ from vco import kit
 
 DECKS = kit.ROOT / "tb" / "block"
 RUNS = kit.ROOT / "build" / "blocks"
-INCLUDE = re.compile(r"^\.include\s+\.\./\.\./(\S+)", re.MULTILINE)
 
 
 def prepared(deck, corner):
     """The deck's text with the corner header after its title line and absolute includes."""
     title, _, body = deck.read_text().partition("\n")
-    body = INCLUDE.sub(lambda found: f".include {kit.ROOT / found.group(1)}", body)
+    body = "\n".join(kit.absolute_include(line, deck.parent) for line in body.split("\n"))
     return f"{title}\n{kit.header(corner)}{body}"
 
 

@@ -48,9 +48,13 @@ def session_from_environment(corner_name=None):
                        Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
                        float(os.environ["SIGNOFF_TEMP"]))
 
-    # standalone: the schematic at one corner of the lock
-    corner = kit.corner(corner_name or "tt")
-    folder = kit.prepare_folder(ROOT / "build" / "frequency_runs" / corner.name)
+    return standalone_session(corner_name or "tt", ROOT / "build" / "frequency_runs")
+
+
+def standalone_session(corner_name, runs):
+    """A session on the schematic at one corner of the lock, in its own folder under runs."""
+    corner = kit.corner(corner_name)
+    folder = kit.prepare_folder(Path(runs) / corner.name)
     header = folder / "header.spice"
     header.write_text(kit.header(corner.name))
     netlist = folder / "cells.spice"
@@ -67,8 +71,7 @@ def deck_body():
         if word.startswith(".control"):
             inside_control = True
         if not inside_control and word != ".end":
-            include = re.match(r"(?i)^\.include\s+(\S+)", line.strip())
-            body.append(f".include {(DECK.parent / include[1]).resolve()}" if include else line)
+            body.append(kit.absolute_include(line, DECK.parent))
         if word.startswith(".endc"):
             inside_control = False
     return "\n".join(body)

@@ -1,6 +1,7 @@
 """Kit models and corners for the project's own ngspice runs."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -59,6 +60,12 @@ def header(name, mismatch=False):
 
     lines += [f".temp {chosen.temp:g}", f".param vdd={chosen.vdd:g}"]
     return "\n".join(lines) + "\n"
+
+
+def absolute_include(line, folder):
+    """An .include line with its relative path resolved against the deck's folder."""
+    include = re.match(r"(?i)^\.include\s+(\S+)", line.strip())
+    return f".include {(Path(folder) / include[1]).resolve()}" if include else line
 
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"

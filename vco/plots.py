@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from vco import frequency_runs, kit
-from vco.frequency_runs import Point, Session
+from vco.frequency_runs import Point
 
 FOLDER = kit.ROOT / "build" / "plots"
 CODES = (0, 3, 7, 11, 15)
@@ -19,15 +19,8 @@ TUNING_PLOT = kit.ROOT / "doc" / "tuning_tt.png"
 
 def tuning_curves(corner_name):
     """Frequency against vtune for a few codes, in one ngspice session."""
-    corner = kit.corner(corner_name)
-    folder = kit.prepare_folder(FOLDER / corner.name)
-    header = folder / "header.spice"
-    header.write_text(kit.header(corner.name))
-    netlist = folder / "cells.spice"
-    netlist.write_text("* cells come from spice/vco_top.spice\n")
-    session = Session(folder, header, netlist, corner.vdd, corner.temp)
-
-    points = [Point(code, vtune, corner.vdd, corner.temp) for code in CODES for vtune in VTUNES]
+    session = frequency_runs.standalone_session(corner_name, FOLDER)
+    points = [Point(code, vtune, session.vdd, session.temp) for code in CODES for vtune in VTUNES]
     frequencies = frequency_runs.run(session, points, "tuning")
     return points, frequencies
 
