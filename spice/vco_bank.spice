@@ -2,10 +2,10 @@
 
 * one LSB unit
 .subckt vco_bank_unit tankp tankn bit bias vss
-* 75.5 fF each, top plate on the switch node
-* Cu is 75.5 fF, so that the step (on less off residue) is 64 fF, about 25 MHz at code 7.
-XC1 a tankp sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
-XC2 b tankn sky130_fd_pr__cap_mim_m3_1 w=5.99 l=5.99
+* 83 fF each, top plate on the switch node
+* Cu is 83 fF, so that code 15 reaches 2.18 GHz at 1.5 V and tt, with the step near 27 MHz at code 7.
+XC1 a tankp sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+XC2 b tankn sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 * W = 18 um for Q 42 at tt and 26 at ss_hot, at 11 fF of off residue a side.
 * The residue can be taken back from the fixed MIM, while the on loss adds to the start-up load.
 * nf = 3 gives each node two 6 um strips, so both halves see the same junction.
@@ -37,6 +37,7 @@ XC1 gate vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .subckt vco_bank tankp tankn b0 b1 b2 b3 vdd vss
 * fixed capacitance, 34 fF differential each, so 68 fF per side per instance
+* 14 instances put code 0 at 2.71 GHz at 0.3 V and tt
 * Plates alternate so that tankp and tankn see the same bottom-plate load.
 XF1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 XF2 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
@@ -52,8 +53,6 @@ XF11 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 XF12 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 XF13 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 XF14 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF15 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF16 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 
 * switch-node bias, one generator a bit
 XB0 bias0 b0 gate0 vdd vss vco_bank_bias

@@ -1,12 +1,13 @@
 * cross-coupled pair
 
 .subckt vco_pair tankp tankn gatep gaten tail vss
-* 241.32 um from the start-up ratio of 3 at ss_hot, code 15, vtune 1.5 V with a 4.5 mA tail
-* nf = 12 is the fewest even count that holds the R_G term under 5% of gm (3.8%, both gate ends contacted)
-XM1 tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=241.32 l=0.15 nf=12 ad=34.9914 as=40.8233 pd=244.8 ps=285.6
-XM2 tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=241.32 l=0.15 nf=12 ad=34.9914 as=40.8233 pd=244.8 ps=285.6
+* 321.6 um gives a negr ratio above 3 at ss_hot, code 15, vtune 1.5 V on the 4.5 mA tail
+* 48 fingers of 6.7 um hold gm*R_G near 0.14 at tt, both gate ends contacted, so the gate
+* resistance adds a seventh of the channel's noise at the drain
+XM1 tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=321.6 l=0.15 nf=48 ad=46.632 as=48.575 pd=335.52 ps=349.5
+XM2 tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=321.6 l=0.15 nf=48 ad=46.632 as=48.575 pd=335.52 ps=349.5
 
-* wire load estimate, drain straps over 20 um fingers
+* wire load estimate, drain straps over 6.7 um fingers
 Cwire_drain_p tankp vss 8f
 Cwire_drain_n tankn vss 8f
 * wire load estimate, source straps to the tail

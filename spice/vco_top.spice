@@ -8,7 +8,7 @@
 .include vco_buffer.spice
 
 * pair gate geometry for the gate-resistance model, as drawn in vco_pair
-.param pair_finger_w=20.11 pair_l=0.15 pair_nf=12
+.param pair_finger_w=6.7 pair_l=0.15 pair_nf=48
 
 * tank wiring estimates, met4 at 0.047 ohm/sq
 .param wire_pair_sq=4 wire_bank_sq=6 wire_varactor_sq=6 met4_rsh=0.047

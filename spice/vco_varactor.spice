@@ -78,12 +78,19 @@ XRD6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD7 divider6 gbias vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD8 gbias divider7 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD9 divider7 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-* 200 kohm gate feeds
-XRGP gbias gatep vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRGN gbias gaten vss sky130_fd_pr__res_high_po w=0.35 l=200
+* 4 pF holds the divider's own noise near 6 nV/rtHz at 1 MHz
+XCB1 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCB2 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
-* tuning feed, 20 kohm and 2.1 pF, a pole at 3.8 MHz
-XRT vtune tune vss sky130_fd_pr__res_high_po w=0.35 l=19
+* 2 kohm gate feeds
+* A feed either well below or well above the gate node's 4.5 pF at 1 MHz is quiet. At 2 kohm it loads
+* each tank side with about 0.2 mS, and the gates follow gbias within 10 ns.
+XRGP gbias gatep vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+XRGN gbias gaten vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+
+* tuning feed, 2 kohm and 2.1 pF, a pole at 38 MHz
+* 2.1 pF is still 16 ohm at the tank's second harmonic, so the loop filter sees a hundredth of it
+XRT vtune tune vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 XCD1 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 XCD2 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 XCD3 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
