@@ -4,31 +4,11 @@ negr: small-signal negative conductance over tank loss
 .include load/divider_input.spice
 .param vdd=1.8 code=15 vtune=1.5
 
-* band bits from the code
-.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.include drive.spice
 
-* supply, reference and tuning as the chip drives them
-Vdd vdd 0 {vdd}
-Iref vdd iref 100u
-Rref vdd iref 1meg
-Vtune_source vtune_source 0 {vtune}
-XRtune vtune_source vtune 0 sky130_fd_pr__res_high_po w=0.35 l=9.2
-
-* enabled, band bits through 1 kohm
+* enable through 1 kohm
 Ven en_source 0 {vdd}
 Ren en_source en 1k
-Vb0 b0_source 0 {vdd*bit0}
-Vb1 b1_source 0 {vdd*bit1}
-Vb2 b2_source 0 {vdd*bit2}
-Vb3 b3_source 0 {vdd*bit3}
-Rb0 b0_source b0 1k
-Rb1 b1_source b1 1k
-Rb2 b2_source b2 1k
-Rb3 b3_source b3 1k
-
-Xdut vdd 0 en iref vtune b0 b1 b2 b3 outp outn vco_top
-Xload outp outn 0 divider_input
 
 * differential probe across the tank
 Iprobe xdut.tankn xdut.tankp dc 0 ac 1
@@ -58,6 +38,15 @@ let f0_ghz = f0/1e9
 let gpair_ms = gpair_f0*1e3
 let gtank_ms = gtank_f0*1e3
 print f0_ghz gpair_ms gtank_ms gm_ratio
+
+* inductor's own share of the tank loss, from its series resistors
+let rseries = @r.xdut.xtank.r1[resistance]
+let pinductor = (mag(v(xdut.xtank.mid_p) - v(vdd))^2 + mag(v(vdd) - v(xdut.xtank.mid_n))^2)/rseries
+let ginductor = pinductor/mag(vd)^2
+meas ac ginductor_f0 find ginductor at=f0
+let ginductor_ms = ginductor_f0*1e3
+let other_loss_pct = (gtank_f0/ginductor_f0 - 1)*100
+print ginductor_ms other_loss_pct
 
 * share of the tank loss in the bank and varactor wiring
 let rbank = @r.xdut.rwire_bank_p[resistance]

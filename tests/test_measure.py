@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from vco import measure
+from vco import measure, netlist, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -48,7 +48,7 @@ def test_raw_round_trip(tmp_path):
     write_raw(tmp_path / "a.raw", [("time", "time", time), ("v(tankp)", "voltage", time * 2), ("TANKN", "voltage", -time),
                                    ("xdut.xpair.tail", "voltage", time + 1), ("i(vdd)", "current", -time),
                                    ("vtune#branch", "current", time * 3)])
-    waves = measure.read_raw(tmp_path / "a.raw")
+    waves = raw.read_raw(tmp_path / "a.raw")
     print("vectors:", sorted(waves))
     assert np.array_equal(waves.time, time)
     assert np.array_equal(waves.voltage("tankp"), time * 2)
@@ -81,12 +81,12 @@ def test_raw_damaged_fails(tmp_path, damage):
         path.write_bytes(data.replace(b"No. Variables: 2", b"No. Variables: 3"))
     print("damage:", damage)
     with pytest.raises(ValueError):
-        measure.read_raw(path)
+        raw.read_raw(path)
 
 
 def test_raw_missing_file_fails(tmp_path):
     with pytest.raises(OSError):
-        measure.read_raw(tmp_path / "absent.raw")
+        raw.read_raw(tmp_path / "absent.raw")
 
 
 def test_raw_from_ngspice(tmp_path):
@@ -111,7 +111,7 @@ write rc.raw v(out) i(vin) xsub.mid in
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     subprocess.run([ngspice, "-b", "rc.sp"], cwd=tmp_path, capture_output=True, timeout=60, check=True)
-    waves = measure.read_raw(tmp_path / "rc.raw")
+    waves = raw.read_raw(tmp_path / "rc.raw")
     print("ngspice vectors:", sorted(waves))
     time, out = waves.time, waves.voltage("out")
     tau = 1e3 * 1e-12 * 2e6 / (2e6 + 1e3)
@@ -223,13 +223,13 @@ def current_case():
     supply = 4e-3 + 2e-3 * (time - 80e-9) / 20e-9 + 1e-3 * np.sin(omega * time)
     supply[time < 80e-9] = 1e-3
     ripple = 1e-3 * (np.cos(omega * 80e-9) - np.cos(omega * 100e-9)) / omega / 20e-9
-    return time, -supply, (5e-3 + ripple + 100e-6) * 1e3
+    return time, -supply, (5e-3 + ripple) * 1e3
 
 
 def test_mean_current_trapezoid_on_uneven_steps():
     time, current, expected = current_case()
     result = measure.mean_current_ma(time, current)
-    naive = -np.mean(current[time >= 80e-9]) * 1e3 + 0.1
+    naive = -np.mean(current[time >= 80e-9]) * 1e3
     print(f"idd {result:.5f} mA, expected {expected:.5f}, plain sample mean {naive:.5f}")
     assert result == pytest.approx(expected, rel=1e-4)
     assert abs(naive / expected - 1) > 0.05
@@ -300,23 +300,23 @@ def test_oxide_missing_node_fails():
 # netlist flattening
 
 def test_flatten_two_level_case():
-    devices = measure.mos_devices([CASES / "flatten_deck.sp"])
+    devices = netlist.mos_devices([CASES / "flatten_deck.sp"])
     for device in devices:
         print(device)
     assert set(devices) == {
-        measure.Device("xdut.xpair.xm1", "nfet", "tankn", "tankp", "xdut.tail", "0", False),
-        measure.Device("xdut.xpair.xm2", "nfet", "tankp", "tankn", "xdut.tail", "0", False),
-        measure.Device("xdut.xmtail", "nfet", "en", "xdut.tail", "0", "0", False),
-        measure.Device("xdut.xvar", "pfet", "xdut.gate", "vtune", "vtune", "vdd", True),
+        netlist.Device("xdut.xpair.xm1", "nfet", "tankn", "tankp", "xdut.tail", "0", False),
+        netlist.Device("xdut.xpair.xm2", "nfet", "tankp", "tankn", "xdut.tail", "0", False),
+        netlist.Device("xdut.xmtail", "nfet", "en", "xdut.tail", "0", "0", False),
+        netlist.Device("xdut.xvar", "pfet", "xdut.gate", "vtune", "vtune", "vdd", True),
     }
     assert len(devices) == 4
 
 
 def test_flatten_selects_top_instances_and_predicate():
-    devices = measure.mos_devices([CASES / "flatten_deck.sp"], ["XDUT"], include_gb=lambda device, cell: cell == "pair")
+    devices = netlist.mos_devices([CASES / "flatten_deck.sp"], ["XDUT"], include_gb=lambda device, cell: cell == "pair")
     assert {device.name for device in devices if device.include_gb} == {"xdut.xpair.xm1", "xdut.xpair.xm2"}
     with pytest.raises(ValueError, match="xnone"):
-        measure.mos_devices([CASES / "flatten_deck.sp"], ["xnone"])
+        netlist.mos_devices([CASES / "flatten_deck.sp"], ["xnone"])
 
 
 @pytest.mark.parametrize("fault", ["missing include", "undefined cell", "port count", "unknown mos model"])
@@ -336,7 +336,7 @@ def test_flatten_bad_netlist_fails(tmp_path, fault):
     (tmp_path / "deck.sp").write_text(deck)
     print("netlist fault:", fault)
     with pytest.raises(ValueError):
-        measure.mos_devices([tmp_path / "deck.sp"])
+        netlist.mos_devices([tmp_path / "deck.sp"])
 
 
 # command line
@@ -357,6 +357,7 @@ def osc_run(folder, start=True):
                ("v(xdut.tail)", "voltage", np.full_like(time, 0.6)), ("v(xdut.gate)", "voltage", np.full_like(time, 0.3)),
                ("v(vtune)", "voltage", np.full_like(time, 0.9)), ("i(vdd)", "current", np.full_like(time, -5e-3))]
     write_raw(folder / "osc.raw", vectors)
+    write_raw(folder / "osc_nodes.raw", vectors)
     return known
 
 
@@ -375,11 +376,12 @@ def test_cli_prints_every_figure(tmp_path):
     assert abs(float(figures["t90_ns"]) - (known - 50e-12) * 1e9) < 1.0
     assert float(figures["freq_ghz"]) == pytest.approx(2.44, rel=1e-4)
     assert float(figures["buffer_vpp"]) == pytest.approx(0.8, abs=2e-3)
-    assert float(figures["idd_ma"]) == pytest.approx(5.1, abs=1e-4)
+    assert float(figures["idd_ma"]) == pytest.approx(5.0, abs=1e-4)
     # The worst stress is the tail gate, held at en = 1.8 V against ground.
     assert float(figures["oxide_v"]) == pytest.approx(1.8, abs=1e-3)
     assert "* oxide worst at xdut.xmtail" in lines
     assert not any(line.startswith("error:") for line in lines)
+    assert not (tmp_path / "run" / "osc_nodes.raw").exists()
 
 
 def test_cli_reports_non_start(tmp_path):
@@ -399,10 +401,12 @@ def test_cli_missing_raw_fails(tmp_path):
 
 def test_gate_to_bulk_counts_for_bank_switches_and_varactors_only():
     def device(name, drain, source):
-        return measure.Device(name, "nfet", "g", drain, source, "0", False)
+        return netlist.Device(name, "nfet", "g", drain, source, "0", False)
 
-    assert measure.switch_or_varactor(device("xdut.xbank.xu7.xm1", "a", "b"), "vco_bank_unit")
-    assert measure.switch_or_varactor(device("xdut.xvaractor.xmp1", "tune", "tune"), "vco_varactor")
+    assert netlist.switch_or_varactor(device("xdut.xbank.xu7.xm1", "a", "b"), "vco_bank_unit")
+    assert netlist.switch_or_varactor(device("xdut.xvaractor.xmp1", "tune", "tune"), "vco_varactor")
+    # an extracted bank is one flat cell
+    assert netlist.switch_or_varactor(device("xdut.xbank.x12", "xu7_a", "xu7_b"), "vco_bank")
     # a tail device named as a switch, and the bank's bias puller, are neither
-    assert not measure.switch_or_varactor(device("xdut.xtail.xmnb_switch", "nbias", "feed"), "vco_tail")
-    assert not measure.switch_or_varactor(device("xdut.xbank.xb3.xm1", "pull", "0"), "vco_bank_bias")
+    assert not netlist.switch_or_varactor(device("xdut.xtail.xmnb_switch", "nbias", "feed"), "vco_tail")
+    assert not netlist.switch_or_varactor(device("xdut.xbank.xb3.xm1", "pull", "0"), "vco_bank_bias")

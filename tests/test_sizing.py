@@ -54,3 +54,27 @@ def test_minimum_inductance_solves_the_start_up_condition():
 def test_minimum_inductance_without_gain_is_an_error():
     with pytest.raises(ValueError):
         sizing.minimum_inductance(1e-3, 2e-3, 50, 0.25e-12, 0.06e-12, 2e-12, 10)
+
+
+def test_gate_noise_bound_refuses_the_first_pair():
+    # 12 fingers of 20.11 um, both ends contacted: R_G = 44.88 ohm, and gm 30.72 mS gives 1.38
+    r_g = sizing.gate_resistance(48.2, 20.11, 0.15, 12)
+    assert sizing.gate_noise_ratio(30.72e-3, r_g) == pytest.approx(1.378, rel=1e-3)
+    with pytest.raises(ValueError, match="above 0.2"):
+        sizing.check_gate_noise(30.72e-3, r_g)
+
+
+def test_gate_noise_bound_passes_the_drawn_pair():
+    width, length, fingers = sizing.drawn_pair()
+    print(f"pair: W {width} um, L {length} um, nf {fingers}")
+    # 48 fingers of 6.7 um: R_G = 48.2*6.7/(12*0.15*48) = 3.738 ohm, and 40 mS would still give 0.15
+    r_g = sizing.gate_resistance(48.2, width / fingers, length, fingers)
+    assert r_g == pytest.approx(3.738, rel=1e-3)
+    assert sizing.check_gate_noise(40e-3, r_g) < 0.2
+
+
+def test_drawn_pair_without_geometry_fails(tmp_path):
+    path = tmp_path / "pair.spice"
+    path.write_text("* pair\nXM1 d g s b sky130_fd_pr__nfet_01v8 w=10\n")
+    with pytest.raises(ValueError, match="XM1"):
+        sizing.drawn_pair(path)

@@ -11,11 +11,14 @@ from vco import kit
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)
 DRAIN_VOLTAGE = 0.9
+
+# The pair's sources sit on the tail node, about 0.5 V above the substrate.
+SOURCE_BULK_VOLTAGE = 0.5
 GATE_SWEEP = (0.2, 1.8, 0.01)
 
 # The reference device has the pair's finger width and an even finger count, so that its
 # drains are shared as in the drawn pair and the model picks the same width bin.
-FINGER_WIDTH = 20.0
+FINGER_WIDTH = 6.7
 FINGERS = 4
 
 # Diffusion between gates and at the ends, contact plus its spacing to poly
@@ -51,9 +54,10 @@ def deck(corner):
 
     # one device a length, each with its own drain source for the current
     lines.append(f"Vg g 0 {GATE_SWEEP[0]}")
+    lines.append(f"Vb b 0 {-SOURCE_BULK_VOLTAGE}")
     for index, length in enumerate(LENGTHS, start=1):
         lines.append(f"Vd{index} d{index} 0 {DRAIN_VOLTAGE}")
-        lines.append(f"XM{index} d{index} g 0 0 sky130_fd_pr__nfet_01v8 w={width} l={length} nf={FINGERS} {geometry}")
+        lines.append(f"XM{index} d{index} g 0 b sky130_fd_pr__nfet_01v8 w={width} l={length} nf={FINGERS} {geometry}")
 
     saved = []
     for index in range(1, len(LENGTHS) + 1):

@@ -1,115 +1,12 @@
 """Oscillator waveform measurements."""
 
-import os
-import re
 import sys
 from pathlib import Path
-from typing import NamedTuple
 
 import numpy as np
 
-GROUND = ("0", "gnd")
-MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "nfet", "sky130_fd_pr__pfet_01v8": "pfet"}
-KIT_PREFIX = "sky130_fd_pr__"
-
-
-class Waveforms(dict):
-    """Vectors of one raw file, keyed 'time', 'v(node)' and 'i(source)' in lower case."""
-
-    @property
-    def time(self):
-        return self.vector("time")
-
-    def vector(self, name):
-        try:
-            return self[name.lower()]
-        except KeyError:
-            raise ValueError(f"the raw file has no vector {name.lower()}") from None
-
-    def voltage(self, node):
-        node = node.lower()
-        if node in GROUND and f"v({node})" not in self:
-            return np.zeros_like(self.time)
-        return self.vector(f"v({node})")
-
-    def current(self, source):
-        return self.vector(f"i({source.lower()})")
-
-    def voltages(self):
-        return {name[2:-1]: values for name, values in self.items() if name.startswith("v(")}
-
-
-def _vector_key(name, kind):
-    name = name.lower()
-    if kind == "time" or name == "time":
-        return "time"
-    if re.fullmatch(r"[vi]\(.+\)", name):
-        return name
-    if name.endswith("#branch"):
-        return f"i({name[:-len('#branch')]})"
-    if kind == "current":
-        return f"i({name})"
-    if kind == "voltage":
-        return f"v({name})"
-    return name
-
-
-def read_raw(path):
-    """Read the first plot of an ngspice binary raw file of real data."""
-    path = Path(path)
-    data = path.read_bytes()
-
-    # split header and data
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        if b"\nValues:" in data:
-            raise ValueError(f"{path}: ASCII raw file; write it with 'set filetype=binary'")
-        raise ValueError(f"{path}: no 'Binary:' section, not an ngspice raw file or cut short")
-    header = data[:marker].decode("latin-1").splitlines()
-    body = data[marker + len(b"Binary:\n"):]
-
-    # parse the header fields
-    fields, variables, in_variables = {}, [], False
-    for line in header:
-        if in_variables and line[:1].isspace():
-            words = line.split()
-            if len(words) < 3:
-                raise ValueError(f"{path}: unreadable variable line {line.strip()!r}")
-            variables.append((int(words[0]), words[1], words[2].lower()))
-            continue
-        key, colon, value = line.partition(":")
-        if not colon:
-            raise ValueError(f"{path}: unreadable header line {line!r}")
-        fields[key.strip().lower()] = value.strip()
-        in_variables = key.strip().lower() == "variables"
-    flags = fields.get("flags", "").lower().split()
-    if "real" not in flags or "complex" in flags:
-        raise ValueError(f"{path}: flags {fields.get('flags')!r}; only real data can be read")
-    try:
-        count = int(fields["no. variables"])
-        points = int(fields["no. points"])
-    except (KeyError, ValueError):
-        raise ValueError(f"{path}: header lacks a valid 'No. Variables:' or 'No. Points:'") from None
-    if points <= 0:
-        raise ValueError(f"{path}: the plot has no points")
-    if count <= 0 or [index for index, _, _ in variables] != list(range(count)):
-        raise ValueError(f"{path}: {len(variables)} variables listed, header says {count}")
-
-    # check the data size
-    size = points * count * 8
-    if len(body) < size:
-        raise ValueError(f"{path}: truncated, {len(body)} bytes of data where {size} are needed")
-    if len(body) > size and not body[size:].startswith(b"Title:"):
-        raise ValueError(f"{path}: {len(body) - size} unexpected bytes after the data")
-    table = np.frombuffer(body[:size], dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: the data contain nan or inf")
-
-    # key the columns
-    waveforms = Waveforms()
-    for index, name, kind in variables:
-        waveforms.setdefault(_vector_key(name, kind), table[:, index].copy())
-    return waveforms
+from vco.netlist import GROUND, mos_devices
+from vco.raw import read_raw
 
 
 def crossing_time(time, signal, level, rising=True):
@@ -232,8 +129,11 @@ def _window(time, window):
     return time, start
 
 
-def mean_current_ma(time, current, window=20e-9, reference=100e-6):
-    """Mean supply current over the last window plus the reference, in mA."""
+def mean_current_ma(time, current, window=20e-9):
+    """Mean supply current over the last window, in mA.
+
+    The bench's reference current source hangs from vdd, so the supply source already carries it.
+    """
     time, start = _window(time, window)
     current = np.asarray(current, float)
     if current.shape != time.shape:
@@ -249,17 +149,7 @@ def mean_current_ma(time, current, window=20e-9, reference=100e-6):
     # negative while the source supplies the circuit.
     if mean >= 0:
         raise ValueError(f"mean supply source current is {mean * 1e3:+.4f} mA; it must be negative while vdd supplies the circuit")
-    return (-mean + reference) * 1e3
-
-
-class Device(NamedTuple):
-    name: str
-    kind: str
-    gate: str
-    drain: str
-    source: str
-    bulk: str
-    include_gb: bool
+    return -mean * 1e3
 
 
 def oxide_v(devices, voltages, time, window=20e-9):
@@ -289,169 +179,6 @@ def oxide_v(devices, voltages, time, window=20e-9):
     return round(worst, 3), worst_device
 
 
-# SPICE flattening
-
-def _logical_lines(path, titled, search, seen):
-    path = Path(path)
-    if path.resolve() in seen:
-        raise ValueError(f"{path} includes itself")
-    seen = seen | {path.resolve()}
-    lines = path.read_text(errors="replace").splitlines()
-    if titled:
-        lines = lines[1:]
-
-    # join continuations, drop comments
-    joined = []
-    for number, line in enumerate(lines, 2 if titled else 1):
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].rstrip()
-        stripped = line.lstrip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise ValueError(f"{path}:{number}: continuation with no card before it")
-            joined[-1][1] += " " + stripped[1:]
-            continue
-        joined.append([number, stripped])
-
-    kit_root = os.environ.get("PDK_ROOT")
-    skipping = None
-    for number, line in joined:
-        word = line.split()[0].lower()
-        if skipping:
-            if word == skipping:
-                skipping = None
-            continue
-        if word == ".control":
-            skipping = ".endc"
-        elif word == ".end":
-            return
-        elif word in (".include", ".inc"):
-            name = line.split(None, 1)[1].strip().strip("\"'")
-            target = next((folder / name for folder in (path.parent, *search) if (folder / name).is_file()), None)
-            if target is None:
-                raise ValueError(f"{path}:{number}: included file {name} not found")
-            # Skip the kit's model files: kit devices are leaves here.
-            if kit_root and Path(target).resolve().is_relative_to(Path(kit_root).resolve()):
-                continue
-            yield from _logical_lines(target, False, search, seen)
-        elif word == ".lib":
-            if len(line.split()) == 2:
-                skipping = ".endl"
-        else:
-            yield path, number, line
-
-
-def _words(line):
-    line = re.sub(r"\{[^}]*\}|'[^']*'", lambda match: re.sub(r"\s+", "", match[0]), line.lower())
-    return re.sub(r"\s*=\s*", "=", line).split()
-
-
-def _positional(words):
-    nodes = []
-    for word in words[1:]:
-        if word == "params:":
-            break
-        if "=" not in word:
-            nodes.append(word)
-    return nodes
-
-
-BANK_SWITCH_CELL = "vco_bank_unit"
-
-
-def switch_or_varactor(device, cell):
-    """Devices whose gate-to-bulk voltage also counts: varactors, whose drain and source are one
-    node, and the switches of the bank's units."""
-    return device.drain == device.source or cell == BANK_SWITCH_CELL
-
-
-def mos_devices(netlist_paths, top_instances=None, include_gb=switch_or_varactor):
-    """Every 1.8 V MOS of a deck, flattened with ngspice's hierarchical node names.
-
-    The first path is the deck, whose first line is its title; further paths are
-    libraries. top_instances limits the top level to the named instances.
-    """
-    search = (Path.cwd(),)
-    definitions, top, globals_ = {}, [], set(GROUND)
-
-    # collect subcircuits and top-level cards
-    for index, path in enumerate(netlist_paths):
-        current = None
-        for source, number, line in _logical_lines(path, index == 0, search, frozenset()):
-            words = _words(line)
-            where = f"{source}:{number}"
-            if words[0] == ".subckt":
-                if current is not None:
-                    raise ValueError(f"{where}: nested .subckt is not supported")
-                if len(words) < 2:
-                    raise ValueError(f"{where}: .subckt without a name")
-                current = (words[1], _positional(words[1:]), [])
-            elif words[0] == ".ends":
-                if current is None:
-                    raise ValueError(f"{where}: .ends without .subckt")
-                # ngspice keeps a subcircuit's first definition
-                definitions.setdefault(current[0], current[1:])
-                current = None
-            elif words[0] == ".global":
-                globals_.update(words[1:])
-            elif words[0][0] in "xm":
-                (current[2] if current else top).append((where, words))
-        if current is not None:
-            raise ValueError(f"{path}: .subckt {current[0]} has no .ends")
-
-    # restrict the top level
-    if top_instances is not None:
-        wanted = {name.lower() for name in top_instances}
-        missing = wanted - {words[0] for _, words in top}
-        if missing:
-            raise ValueError(f"top-level instance(s) {', '.join(sorted(missing))} not found")
-        top = [(where, words) for where, words in top if words[0] in wanted]
-
-    devices = []
-
-    def expand(cards, prefix, ports, cell, stack):
-        def outer(node):
-            if node in globals_:
-                return node
-            return ports.get(node, prefix + node)
-
-        for where, words in cards:
-            nodes = _positional(words)
-            name = prefix + words[0]
-            if words[0][0] == "m":
-                if len(nodes) < 5 or nodes[4] not in MOS_MODELS:
-                    raise ValueError(f"{where}: MOS {words[0]} with a model other than {' or '.join(MOS_MODELS)}")
-                model, nodes = nodes[4], nodes[:4]
-            else:
-                model, nodes = nodes[-1], nodes[:-1]
-
-            # record a leaf device
-            if model in MOS_MODELS:
-                if len(nodes) != 4:
-                    raise ValueError(f"{where}: {words[0]} has {len(nodes)} nodes, a MOS needs 4")
-                drain, gate, source, bulk = map(outer, nodes)
-                device = Device(name, MOS_MODELS[model], gate, drain, source, bulk, False)
-                devices.append(device._replace(include_gb=bool(include_gb(device, cell))))
-                continue
-            if model.startswith(KIT_PREFIX):
-                continue
-
-            # descend into a subcircuit
-            if model not in definitions:
-                raise ValueError(f"{where}: subcircuit {model} of {words[0]} is not defined")
-            if model in stack:
-                raise ValueError(f"{where}: subcircuit {model} instantiates itself")
-            inner_ports, inner_cards = definitions[model]
-            if len(nodes) != len(inner_ports):
-                raise ValueError(f"{where}: {words[0]} has {len(nodes)} nodes, {model} has {len(inner_ports)} ports")
-            mapping = dict(zip(inner_ports, map(outer, nodes)))
-            expand(inner_cards, name + ".", mapping, model, stack | {model})
-
-    expand(top, "", {}, "", frozenset())
-    return devices
-
-
 # command line
 
 def _tank_node(waves, name):
@@ -478,8 +205,14 @@ def osc_figures(folder):
     def output():
         return _tank_node(waves, "outp") - _tank_node(waves, "outn")
 
+    # The node file holds every node for the oxide figure alone, so it is removed once read.
     def oxide():
-        return oxide_v(mos_devices([folder / "run.sp"]), waves.voltages(), time)
+        nodes = folder / "osc_nodes.raw"
+        try:
+            every = read_raw(nodes)
+            return oxide_v(mos_devices([folder / "run.sp"]), every.voltages(), every.time)
+        finally:
+            nodes.unlink(missing_ok=True)
 
     steps = {
         "t90_ns": start_time,

@@ -3,6 +3,8 @@
 import argparse
 import csv
 import math
+import re
+import subprocess
 import sys
 from dataclasses import dataclass, fields
 from pathlib import Path
@@ -11,7 +13,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from vco import kit
-from vco.gmid import TABLES, diffusion
+from vco.gmid import DRAIN_VOLTAGE, SOURCE_BULK_VOLTAGE, TABLES, diffusion
 
 REPORT = kit.ROOT / "vco" / "sizing.txt"
 SIZING_CORNER = "ss_hot"
@@ -40,8 +42,10 @@ class Frame:
     reference_code: int = 7
     cap_high: float = 1.13
 
-    # bank switches and varactor channels, as a share of the inductor's loss
+    # bank, varactor, buffer and wiring loss as a share of the inductor's, and the resonance,
+    # both from the negr bench at the sizing case
     other_loss: float = 0.20
+    resonance: float = 0.0
     design_ratio: float = 3.0
     limit_ratio: float = 2.5
 
@@ -50,6 +54,7 @@ class Frame:
     poly_sheet: float = 48.2
     poly_sheet_high: float = 55.6
     gate_term_share: float = 0.05
+    noise_bound: float = 0.2
 
 
 # equations of the start-up and frequency design, one device a side
@@ -78,6 +83,20 @@ def inductor_quality(quality, quality_frequency, w):
 def inductor_loss(l_half, quality, w):
     """1/(Q*L_half*w)"""
     return 1 / (quality * l_half * w)
+
+
+def gate_noise_ratio(gm, r_g):
+    """gm*R_G, the gate resistance's thermal noise at the drain over the channel's (4kT*R_G*gm^2 against 4kT*gm)."""
+    return gm * r_g
+
+
+def check_gate_noise(gm, r_g, bound=0.2):
+    """Refuse a pair whose gate resistance adds more than the bound to its channel noise."""
+    ratio = gate_noise_ratio(gm, r_g)
+    if ratio > bound:
+        raise ValueError(f"gm*R_G is {ratio:.3f}, above {bound:g}: the gate resistance adds {ratio * 100:.0f}% "
+                         "of the channel's noise; use more, shorter fingers")
+    return ratio
 
 
 def net_conductance(gm, gds, r_g, cgs, cgd, w):
@@ -173,24 +192,25 @@ def sizing_case(frame, tables, length, width, fingers, tail):
     device = device_at(tables[SIZING_CORNER], length, width, tail / 2)
     reference = device_at(tables[REFERENCE_CORNER], length, width, tail / 2)
     cl = sizing_load(frame, l_half, pair_capacitance(reference))
-    w = tank_frequency(l_half, device["cgs"], device["cgd"], device["cdb"], cl)
+    w = 2 * math.pi * frame.resonance if frame.resonance else tank_frequency(l_half, device["cgs"], device["cgd"], device["cdb"], cl)
 
     quality = inductor_quality(frame.quality, frame.quality_frequency, w)
     g_inductor = inductor_loss(l_half, quality, w)
     g_tank = g_inductor * (1 + frame.other_loss)
     r_g = gate_resistance(frame.poly_sheet_high, width / fingers, length, fingers)
+    r_g_typical = gate_resistance(frame.poly_sheet, width / fingers, length, fingers)
     term = gate_term(r_g, device["cgs"], device["cgd"], w)
     g_net = net_conductance(device["gm"], device["gds"], r_g, device["cgs"], device["cgd"], w)
     return {
         "device": device, "reference": reference, "cl": cl, "w": w, "quality": quality,
         "g_inductor": g_inductor, "g_tank": g_tank, "r_g": r_g, "gate_term": term,
         "g_net": g_net, "ratio": g_net / g_tank, "tail": tail, "length": length,
-        "width": width, "fingers": fingers,
+        "width": width, "fingers": fingers, "gate_noise": gate_noise_ratio(reference["gm"], r_g_typical),
     }
 
 
 def size_pair(frame, tables, length, tail):
-    """Smallest width meeting the design ratio, with the fewest fingers that hold the R_G term."""
+    """Smallest width meeting the design ratio, with the fewest fingers that hold gm*R_G and the R_G term."""
     columns = tables[SIZING_CORNER][length]
     widest = tail / 2 / columns["id"][0] * 0.99
     narrowest = tail / 2 / columns["id"][-1] * 1.01
@@ -212,7 +232,7 @@ def size_pair(frame, tables, length, tail):
 
         finger_width = math.ceil(width / fingers / FINGER_GRID - 1e-9) * FINGER_GRID
         case = sizing_case(frame, tables, length, round(finger_width * fingers, 4), fingers, tail)
-        if case["gate_term"] < frame.gate_term_share * case["device"]["gm"]:
+        if case["gate_term"] < frame.gate_term_share * case["device"]["gm"] and case["gate_noise"] <= frame.noise_bound:
             return case
     return None
 
@@ -255,8 +275,10 @@ def report(frame, tables, chosen, options):
         "Frame",
         f"  L_diff {frame.inductance_diff * 1e9:.2f} nH, L_half {l_half * 1e9:.3f} nH, "
         f"Q {frame.quality:g} at {frame.quality_frequency / 1e9:.2f} GHz (series R {2 * math.pi * frame.quality_frequency * l_half / frame.quality:.3f} ohm a half)",
-        f"  sizing case {SIZING_CORNER}, code {frame.sizing_code}, vtune 1.5 V; other losses {frame.other_loss * 100:.0f}% of the inductor's",
-        f"  design ratio {frame.design_ratio:g} (limit {frame.limit_ratio:g}); R_G term under {frame.gate_term_share * 100:.0f}% of gm",
+        f"  sizing case {SIZING_CORNER}, code {frame.sizing_code}, vtune 1.5 V, resonance {frame.resonance / 1e9:.3f} GHz;"
+        f" other losses {frame.other_loss * 100:.1f}% of the inductor's, both from the negr bench",
+        f"  design ratio {frame.design_ratio:g} (limit {frame.limit_ratio:g}); R_G term under {frame.gate_term_share * 100:.0f}% of gm;"
+        f" gm*R_G at most {frame.noise_bound:g} at {REFERENCE_CORNER}",
         "",
         "Options, smallest width for the design ratio at each tail current and length",
         "  tail mA   L um    W um   nf   Cgs+4Cgd+Cdb at tt fF   budget fF   ratio",
@@ -282,7 +304,7 @@ def report(frame, tables, chosen, options):
                      f" {figures['gm'] / figures['id']:7.2f} {figures['cgs'] * 1e15:8.1f} {figures['cgd'] * 1e15:7.1f}"
                      f" {figures['cdb'] * 1e15:7.1f} {pair_capacitance(figures) * 1e15:16.1f} {figures['cnode'] * 1e15:8.1f}")
     lines += [
-        "  (table device at Vds 0.9 V and Vsb 0; node is the tank node's whole charge matrix,",
+        f"  (table device at Vds {DRAIN_VOLTAGE:g} V and Vsb {SOURCE_BULK_VOLTAGE:g} V; node is the tank node's whole charge matrix,",
         "  with the transcapacitance that Cgs + 4Cgd + Cdb leaves out)",
     ]
 
@@ -292,6 +314,7 @@ def report(frame, tables, chosen, options):
         "Gate resistance, both ends contacted",
         f"  R_G {r_typical:.2f} ohm typical, {chosen['r_g']:.2f} ohm at res high",
         f"  R_G term {chosen['gate_term'] * 1e3:.4f} mS at {SIZING_CORNER}, {chosen['gate_term'] / device['gm'] * 100:.2f}% of gm",
+        f"  gm*R_G {chosen['gate_noise']:.3f} at {REFERENCE_CORNER}, so the gate adds {chosen['gate_noise'] * 100:.0f}% of the channel's noise at the drain",
     ]
     if fingers > 2:
         fewer = sizing_case(frame, tables, length, width, fingers - 2, chosen["tail"])
@@ -330,14 +353,38 @@ def report(frame, tables, chosen, options):
     return "\n".join(lines) + "\n"
 
 
+def drawn_pair(path=kit.ROOT / "spice" / "vco_pair.spice"):
+    """Width, length and finger count of the pair's first device as the subcircuit gives them."""
+    match = re.search(r"^XM1 .*\bw=([\d.]+) l=([\d.]+) nf=(\d+)", Path(path).read_text(), re.MULTILINE)
+    if not match:
+        raise ValueError(f"{path} has no XM1 line with w, l and nf")
+    return float(match[1]), float(match[2]), int(match[3])
+
+
+NEGR_LINE = re.compile(r"^negr \S+ code=(\d+) vtune=([\d.]+): (.*)$")
+
+
+def negr_split(corner=SIZING_CORNER, code=15, vtune=1.5):
+    """Resonance, other-loss share and gm ratio of the whole macro at the sizing case, from the negr bench."""
+    done = subprocess.run(["signoff", "sim", "signoff/vco.toml", "negr", "--corner", corner], cwd=kit.ROOT,
+                          capture_output=True, text=True)
+    for line in done.stdout.splitlines():
+        match = NEGR_LINE.match(line)
+        if match and int(match[1]) == code and abs(float(match[2]) - vtune) < 1e-9:
+            figures = dict(item.split("=") for item in match[3].split(", "))
+            return float(figures["f0"]), float(figures["other_loss_pct"]) / 100, float(figures["gm_ratio"])
+    raise RuntimeError(f"the negr bench printed no figures for code {code} at {vtune} V at {corner}:\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the cross-coupled pair from the gm/ID tables.")
-    parser.add_argument("--other-loss", type=float, default=Frame.other_loss,
-                        help="bank and varactor loss as a share of the inductor's")
     parser.add_argument("--inductance", type=float, default=Frame.inductance_diff, help="L_diff in H")
     parser.add_argument("--output", default=str(REPORT))
     arguments = parser.parse_args(argv)
-    frame = Frame(other_loss=arguments.other_loss, inductance_diff=arguments.inductance)
+
+    print(f"running the negr bench at {SIZING_CORNER} for the tank's loss split", file=sys.stderr, flush=True)
+    resonance, other_loss, measured_ratio = negr_split()
+    frame = Frame(other_loss=other_loss, resonance=resonance, inductance_diff=arguments.inductance)
 
     print("reading gm/ID tables", file=sys.stderr, flush=True)
     tables = {corner: read_table(corner) for corner in CORNERS}
@@ -345,7 +392,21 @@ def main(argv=None):
     print("sizing the pair at the sizing case", file=sys.stderr, flush=True)
     chosen, options = choose(frame, tables)
 
+    # evaluate the pair as drawn at the same case
+    width, length, fingers = drawn_pair()
+    drawn = sizing_case(frame, tables, length, width, fingers, chosen["tail"])
     text = report(frame, tables, chosen, options)
+    text += "\n".join([
+        "",
+        "Pair as written in spice/vco_pair.spice",
+        f"  W {width:g} um, L {length:g} um, nf {fingers}, finger width {width / fingers:.2f} um",
+        f"  gm*R_G {check_gate_noise(drawn['reference']['gm'], gate_resistance(frame.poly_sheet, width / fingers, length, fingers), frame.noise_bound):.3f}"
+        f" at {REFERENCE_CORNER}",
+        f"  start-up ratio {drawn['ratio']:.3f} from the tables, {measured_ratio:.3f} from the negr bench",
+        "  The pair is drawn wider than the smallest width for the design ratio, because extraction",
+        "  adds tank capacitance and wiring loss that lower the ratio.",
+        "",
+    ])
     Path(arguments.output).write_text(text)
     print(f"wrote {arguments.output}", file=sys.stderr, flush=True)
     sys.stdout.write(text)

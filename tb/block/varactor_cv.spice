@@ -1,8 +1,5 @@
 varactor path capacitance, gate swing and oxide stress
 
-* models, temperature and vdd of the corner are put here by vco.blocks
-
-.include ../../spice/vco_varactor.spice
 .param vt=0.3
 
 * supplies and tuning voltage
@@ -34,6 +31,16 @@ foreach tune 300 600 900 1200 1500
   let q_vt$tune = imag(yside)/real(yside)
   print cap_pf_vt$tune gpar_us_vt$tune q_vt$tune
 end
+
+* tuning ratio of the path capacitance, 1.5 V against 0.3 V
+alter Vt dc = 0.3
+ac lin 1 2.4e9 2.4e9
+let cap_low = imag(-i(Vp)/0.5)
+set cap_at_low = "$&cap_low"
+alter Vt dc = 1.5
+ac lin 1 2.4e9 2.4e9
+let cap_ratio = imag(-i(Vp)/0.5)/$cap_at_low
+print cap_ratio
 
 * steepest slope over 0.3 to 1.5 V in 25 mV steps
 * Loop state is kept in shell variables, since each ac run opens a new plot.
