@@ -132,11 +132,17 @@ def trim_bench(session):
         raise RuntimeError(f"the repeated first run gave {again[0]!r} GHz against {measured[0]!r} GHz, "
                            "so the runs were not all on one mismatch sample")
 
-    margins = []
+    # margins, and the drift of each edge from its tester reading, for the trim's guard bands
+    tester_low, tester_high = edges_mhz(measured[2 * code:2 * code + 2])
+    margins, rises, falls = [], [], []
     for start in range(1, len(check), len(TUNING_EDGES)):
         low, high = edges_mhz(again[start:start + len(TUNING_EDGES)])
         margins.append(min(high - BAND_MHZ[1], BAND_MHZ[0] - low))
+        rises.append(low - tester_low)
+        falls.append(tester_high - high)
     print(f"code = {code}")
+    print(f"drift_low_mhz = {max(rises):.3f}")
+    print(f"drift_high_mhz = {max(falls):.3f}")
     print(f"margin_mhz = {min(margins):.3f}")
 
 
