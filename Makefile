@@ -4,7 +4,8 @@ PYTHON ?= python3
 CONFIG = signoff/vco.toml
 CORNER ?= tt
 
-.PHONY: all setup sizing blocks plots osc negr trim bands drift test signoff check clean
+.PHONY: all setup sizing gds extract blocks plots osc negr trim bands drift test signoff check clean
+.PHONY: crossings guards inductor-q noise settle
 
 all: sizing test
 
@@ -29,6 +30,46 @@ plots: setup
 osc negr trim bands drift: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# drawn core cells, written to build/gds
+DRAWN := $(shell $(PYTHON) -m layout.draw --list)
+gds: setup
+	$(PYTHON) -m layout.draw
+
+# Magic's extraction of each drawn cell, and a copy with its identical parallel fingers merged,
+# which signoff/vco.toml simulates so that the whole macro runs as fast as its schematic
+extract: gds
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m layout.merge $(DRAWN)
+
+# records outside CI, each on the netlists that signoff/vco.toml names
+RECORDS = tb/records.toml
+CROSSINGS = ff_hot_low ss_cold_low ff_cold_high tt_hot_low ss_hot_high tt_cold_high
+LOCKED = tt ss_hot ss_cold ff_cold
+
+# every main bench once at each crossing of the specification's ranges, logs in build/crossings
+crossings: setup gds
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in osc negr trim bands; do \
+	  signoff sim $(RECORDS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  echo "$$bench at $$corner: exit $$?, $$(tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1)"; \
+	done; done
+
+# drift of the trimmed edges over the corners, crossings and samples, against the trim's guards
+guards: setup gds
+	$(PYTHON) -m vco.guards
+
+# least inductor Q for which negative_conductance holds at ss_hot
+inductor-q: setup gds
+	$(PYTHON) -m vco.inductor
+
+# tuning-port and varactor gate noise at 1 MHz, typical
+noise: setup gds
+	signoff sim $(RECORDS) noise --corner tt
+
+# 3 us runs from enable at code 7 and 1.2 V, against the osc bench's 250 ns figure
+settle: setup gds
+	for corner in $(LOCKED); do signoff sim $(RECORDS) settle --corner $$corner; done
+
 test: setup
 	$(PYTHON) -m pytest -v tests
 
@@ -39,7 +80,7 @@ signoff:
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # tests, sign-off and the open items, as CI runs them
-check: test
+check: test extract
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items in signoff/pending:"; cat signoff/pending; exit $$status
 

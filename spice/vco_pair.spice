@@ -7,9 +7,4 @@
 XM1 tankp gatep tail vss sky130_fd_pr__nfet_01v8 w=321.6 l=0.15 nf=48 ad=46.632 as=48.575 pd=335.52 ps=349.5
 XM2 tankn gaten tail vss sky130_fd_pr__nfet_01v8 w=321.6 l=0.15 nf=48 ad=46.632 as=48.575 pd=335.52 ps=349.5
 
-* wire load estimate, drain straps over 6.7 um fingers
-Cwire_drain_p tankp vss 8f
-Cwire_drain_n tankn vss 8f
-* wire load estimate, source straps to the tail
-Cwire_tail tail vss 10f
 .ends

@@ -9,7 +9,7 @@ from vco import kit, trim
 # the trim bench sweeps supply and temperature itself, so only process and passives are new at the crossings
 RUNS = [("signoff/vco.toml", corner) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")]
 RUNS += [("tb/records.toml", corner) for corner in ("ff_hot_low", "ss_cold_low", "ff_cold_high", "ss_hot_high")]
-FIGURES = re.compile(r"^trim (\S+): (.*)$")
+FIGURES = re.compile(r"^trim (.+?): (.*)$")
 
 
 def trim_runs(config, corner):
