@@ -159,9 +159,9 @@ def test_cli(tmp_path):
     assert done.returncode == 0
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["code"] == "8"
-    assert float(figures["margin_low_mhz"]) == pytest.approx(29, abs=0.02)
-    # code 8 tops out at 2516 MHz: 2516 - 16 guard - 2480
-    assert float(figures["margin_high_mhz"]) == pytest.approx(20, abs=0.02)
+    # code 8 spans 2316 to 2516 MHz, each edge less its guard
+    assert float(figures["margin_low_mhz"]) == pytest.approx(2400 - 2316 - trim.GUARD_LOW_MHZ, abs=0.02)
+    assert float(figures["margin_high_mhz"]) == pytest.approx(2516 - trim.GUARD_HIGH_MHZ - 2480, abs=0.02)
 
 
 def test_cli_bad_file_fails(tmp_path):
@@ -171,3 +171,33 @@ def test_cli_bad_file_fails(tmp_path):
     done = subprocess.run([sys.executable, "-m", "vco.trim", str(path)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert done.stdout.startswith("error:")
+
+
+# guards against the characterised drift
+
+def single_cover(low, high, code=9):
+    """Bands where only one code reaches both ends of the band."""
+    bands = {other: (2500 + 10 * other, 2700 + 10 * other) for other in range(16)}
+    bands[code] = (low, high)
+    return counts_of(bands)
+
+
+@pytest.mark.parametrize("edge", ["lower", "upper"])
+def test_die_just_inside_a_guard_still_covers_after_drift(edge):
+    # the edge reads 0.5 MHz inside its guard, the other edge 30 MHz clear of its own
+    low = 2400 - trim.GUARD_LOW_MHZ - (0.5 if edge == "lower" else 30)
+    high = 2480 + trim.GUARD_HIGH_MHZ + (0.5 if edge == "upper" else 30)
+    result = trim.pick_code(single_cover(low, high))
+    print(f"{edge} edge just inside its guard: {result}")
+    assert result.code == 9
+    margin = result.margin_low_mhz if edge == "lower" else result.margin_high_mhz
+    assert 0 < margin < 0.55
+
+    # drift the edges by the worst characterised amounts
+    assert low + trim.DRIFT_LOW_MHZ <= 2400
+    assert high - trim.DRIFT_HIGH_MHZ >= 2480
+
+
+def test_guards_exceed_the_characterised_drift():
+    assert trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ >= 3
+    assert trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ >= 3

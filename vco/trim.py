@@ -12,12 +12,15 @@ CODES = range(16)
 VTUNES = (0.3, 1.5)
 BAND_MHZ = (2400, 2480)
 
-# Characterised drift of the picked code over supply and temperature, from the trim bench's
-# runs of the schematic at tt, ss_hot, ss_cold, ff_cold and eight tt mismatch samples: the
-# lower edge f(1.5 V) rose by at most 50.9 MHz (ss, cold) and the upper edge f(0.3 V) fell
-# by at most 14.1 MHz (ff, hot). Each guard is that drift rounded up with a little margin.
-GUARD_LOW_MHZ = 55
-GUARD_HIGH_MHZ = 16
+# Worst drift of the picked code's edges from the tester reading to the supply and temperature
+# extremes, over the locked corners, the process and passive crossings and the eight mismatch
+# samples (make guards). Each guard is that drift and a margin, so a die whose edge reads just
+# inside its guard still covers the band when the edge drifts by that much.
+DRIFT_LOW_MHZ = 52.7
+DRIFT_HIGH_MHZ = 15.9
+GUARD_MARGIN_MHZ = 4
+GUARD_LOW_MHZ = round(DRIFT_LOW_MHZ + GUARD_MARGIN_MHZ)
+GUARD_HIGH_MHZ = round(DRIFT_HIGH_MHZ + GUARD_MARGIN_MHZ)
 
 
 class Trim(NamedTuple):
