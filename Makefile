@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/vco.toml
 CORNER ?= tt
 
-.PHONY: all setup sizing gds extract blocks plots osc negr trim bands drift test signoff check clean
+.PHONY: all setup sizing gds extract pictures blocks plots osc negr trim bands drift test signoff check clean
 .PHONY: crossings guards inductor-q noise settle
 
 all: sizing test
@@ -40,6 +40,10 @@ gds: setup
 extract: gds
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	$(PYTHON) -m layout.merge $(DRAWN)
+
+# layout pictures for the documentation, committed in doc/
+pictures: gds
+	$(PYTHON) -m layout.pictures
 
 # records outside CI, each on the netlists that signoff/vco.toml names
 RECORDS = tb/records.toml
