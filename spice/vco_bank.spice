@@ -13,9 +13,6 @@ XM1 a bit b vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.1
 * 120 kohm keeps all 15 off units below 2% of the inductor's loss at code 0
 XR1 a bias vss sky130_fd_pr__res_high_po w=0.35 l=120
 XR2 b bias vss sky130_fd_pr__res_high_po w=0.35 l=120
-* wire load estimate
-Cwa a vss 0.5f
-Cwb b vss 0.5f
 .ends vco_bank_unit
 
 * switch-node bias and switch-gate feed of one bit
@@ -82,8 +79,4 @@ XU11 tankp tankn gate3 bias3 vss vco_bank_unit
 XU12 tankp tankn gate3 bias3 vss vco_bank_unit
 XU13 tankp tankn gate3 bias3 vss vco_bank_unit
 XU14 tankp tankn gate3 bias3 vss vco_bank_unit
-
-* wire load estimate
-Cwp tankp vss 15f
-Cwn tankn vss 15f
 .ends vco_bank

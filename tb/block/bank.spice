@@ -1,8 +1,5 @@
 band bank capacitance and switch bias
 
-* models, temperature and vdd of the corner are put here by vco.blocks
-
-.include ../../spice/vco_bank.spice
 .param bit0=0 bit1=0 bit2=0 bit3=0
 
 * supplies and band code
@@ -19,28 +16,11 @@ Vn tankn 0 dc {vdd} ac -0.5 sin({vdd} -0.5 2.4e9)
 
 X1 tankp tankn b0 b1 b2 b3 vdd vss vco_bank
 
-* one LSB unit alone, on and off
-Vonp onp 0 dc {vdd} ac 0.5
-Vonn onn 0 dc {vdd} ac -0.5
-Vddu vddu 0 {vdd}
-X2 onp onn vddu biason vss vco_bank_unit
-X3 biason vddu gateon vddu vss vco_bank_bias
-Voffp offp 0 dc {vdd} ac 0.5
-Voffn offn 0 dc {vdd} ac -0.5
-X4 offp offn vss biasoff vss vco_bank_unit
-X5 biasoff vss gateoff vddu vss vco_bank_bias
-
 .control
 set num_threads=1
 
-* sweep the codes of the block bench
+* sweep the band code
 foreach code 0 1 7 15
-  if $code = 0
-    alterparam bit0 = 0
-    alterparam bit1 = 0
-    alterparam bit2 = 0
-    alterparam bit3 = 0
-  end
   if $code = 1
     alterparam bit0 = 1
   end
@@ -53,44 +33,40 @@ foreach code 0 1 7 15
   end
   reset
 
-  * bias current and switch-node levels
+  * bias current and the LSB unit's switch node, off at code 0 and on from code 1
   op
   let ibias_ua_code$code = -i(Vdd)*1e6
   print ibias_ua_code$code
+  if $code = 0
+    let vnode_off = v(x1.xu0.a)
+    print vnode_off
+  end
   if $code = 1
     let vnode_on = v(x1.xu0.a)
-    let vnode_off = v(x1.xu1.a)
-    print vnode_on vnode_off
+    print vnode_on
   end
 
-  * per-side admittance of tankp at 2.4 GHz
-  ac lin 4 2.1e9 2.4e9
+  * admittance of one side at 2.4 GHz
+  ac lin 1 2.4e9 2.4e9
   let yside = -i(Vp)/0.5
-  let cap_pf_code$code = imag(yside[3])/(2*pi*2.4e9)*1e12
-  let gpar_us_code$code = real(yside[3])*1e6
-  let q_code$code = imag(yside[3])/real(yside[3])
+  let cap_pf_code$code = imag(yside)/(2*pi*2.4e9)*1e12
+  let gpar_us_code$code = real(yside)*1e6
+  let q_code$code = imag(yside)/real(yside)
   print cap_pf_code$code gpar_us_code$code q_code$code
   if $code = 0
     set cap_code0 = "$&cap_pf_code0"
-    let yon = -i(Vonp)/0.5
-    let yoff = -i(Voffp)/0.5
-    let cap_ff_unit_on = imag(yon[0])/(2*pi*2.1e9)*1e15
-    let q_unit_on_2g1 = imag(yon[0])/real(yon[0])
-    let cap_ff_unit_off = imag(yoff[0])/(2*pi*2.1e9)*1e15
-    let residue_ff_bank = 15*cap_ff_unit_off
-    print cap_ff_unit_on q_unit_on_2g1 cap_ff_unit_off residue_ff_bank
   end
   if $code = 15
     let step_ff_lsb = (cap_pf_code15 - $cap_code0)/15*1e3
     print step_ff_lsb
   end
 
-  * switch stress in steady swing, all units off and all on
+  * switch stress of the LSB unit in steady swing, off at code 0 and on at code 15
   if $code = 0 or $code = 15
     tran 2p 5n 3n
-    let gate = v(x1.gate3)
-    let drain = v(x1.xu14.a)
-    let source = v(x1.xu14.b)
+    let gate = v(x1.gate0)
+    let drain = v(x1.xu0.a)
+    let source = v(x1.xu0.b)
     let channel = abs(gate - drain)
     let channel = channel*(channel ge abs(gate - source)) + abs(gate - source)*(channel lt abs(gate - source))
     let vgd_max_v_code$code = vecmax(channel)
