@@ -41,7 +41,8 @@ def picture(name, folder=OUTPUT, doc=DOC):
     (x0, y0), (x1, y1) = top.bounding_box()
 
     # one collection a layer, bottom up
-    figure, axes = plt.subplots(figsize=(6, 6 * (y1 - y0) / (x1 - x0) if x1 > x0 else 6), dpi=90)
+    width = 9 if x1 - x0 > 2 * (y1 - y0) else 6
+    figure, axes = plt.subplots(figsize=(width, max(3.0, 0.8 * width * (y1 - y0) / (x1 - x0) + 1)), dpi=90)
     for layer, colour, label in SHOWN:
         shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == layer]
         if shapes:
