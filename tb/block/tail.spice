@@ -1,44 +1,45 @@
 tail current, headroom and enable time
 
-* models, temperature and vdd of the corner are put here by vco.blocks
-
-.include ../../spice/vco_tail.spice
-
-* supply, reference and enable as the chip drives them
+* drive supply, reference and enable as the chip does
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 Rref vdd iref 1Meg
 Ven en_drive 0 dc {vdd} pulse(0 {vdd} 2n 100p 100p 1u 2u)
 Ren en_drive en 1k
 
-* the pair's source node
+* hold the pair's source node
 Vtail tail 0 0.7
 X1 tail nbias iref en vdd 0 vco_tail
 
 .control
 set num_threads=1
 
-* tail current against the tail node, en high
+* sweep the tail node with en high
 dc Vtail 0.3 1.2 0.01
 meas dc sink_055 find i(Vtail) at=0.55
 meas dc sink_070 find i(Vtail) at=0.7
+meas dc sink_090 find i(Vtail) at=0.9
 meas dc sink_120 find i(Vtail) at=1.2
 let itail_055_ma = -sink_055*1e3
 let itail_070_ma = -sink_070*1e3
+let itail_090_ma = -sink_090*1e3
 let itail_120_ma = -sink_120*1e3
-print itail_055_ma itail_070_ma itail_120_ma
+print itail_055_ma itail_070_ma itail_090_ma itail_120_ma
 
-* saturation margins with the tail node at 0.55 V
+* judge headroom from the port current
+let saturation_ratio = sink_055/sink_090
+let rout_kohm = 0.5/(sink_070 - sink_120)*1e-3
+print saturation_ratio rout_kohm
+
+* read bias levels at 0.55 V
 alter Vtail dc=0.55
 op
-let mirror_margin_v = @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_margin_v = @m.x1.xmcas.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
-let mirror_vds_v = @m.x1.xmmirror.msky130_fd_pr__nfet_01v8[vds]
-let nbias_ua = @m.x1.xmnb_diode.msky130_fd_pr__nfet_01v8[id]*1e6
+let nbias_v = v(nbias)
+let iref_v = v(iref)
 let bias_ua = -i(Vdd)*1e6
-print mirror_margin_v cascode_margin_v mirror_vds_v nbias_ua bias_ua
+print nbias_v iref_v bias_ua
 
-* enable from the disabled operating point, tail node at 0.7 V
+* enable from the disabled operating point at 0.7 V
 alter Vtail dc=0.7
 tran 5p 60n
 meas tran en_mid when v(en)={vdd/2} rise=1

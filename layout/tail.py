@@ -1,0 +1,452 @@
+"""Cascode tail, vco_tail."""
+
+import gdstk
+
+from layout import layers
+from layout.devices import SD_WIDTH, cuts, grow, label, mosfet, rect, tap, tap_ring
+from layout.passives import CAPM_METAL3_ENCLOSURE, cap_mim_m3_1, res_high_po
+
+# devices as (finger width, length, fingers)
+REFERENCE = (2.5, 0.5, 2)
+REFERENCE_CASCODE = (2.0, 0.15, 2)
+MIRROR = (2.5, 0.5, 90)
+CASCODE = (2.0, 0.15, 90)
+SENSE = (2.5, 0.5, 1)
+PFET_DIODE = (2.0, 0.5, 8)
+PFET_CASCODE_BIAS = (2.0, 0.5, 4)
+CASCODE_DIODE = (0.5, 1.2, 1)
+PFET_NBIAS = (2.0, 0.5, 8)
+NBIAS_SWITCH = (2.0, 0.15, 1)
+NBIAS_DIODE = (2.5, 0.5, 1)
+NBIAS_OFF = (1.0, 0.15, 1)
+INVERTER_P = (2.0, 0.15, 1)
+INVERTER_N = (1.0, 0.15, 1)
+GATE_SWITCH_N = (5.0, 0.15, 2)
+GATE_SWITCH_P = (5.0, 0.15, 4)
+CASCODE_OFF = (1.0, 0.15, 1)
+
+# passives (um)
+CASCODE_CAP = (30.0, 30.0)
+FILTER_CAP = (7.07, 7.07)
+FILTER_RESISTOR = (0.35, 19.0)
+FILTER_SEGMENTS = 2
+
+# rows and routing
+STRIP = SD_WIDTH / 1000
+DEVICE_GAP = 0.7
+ROW_GAP = 1.6
+BUS = (0.3, 1.3)
+RAIL = 0.4
+RAIL_PITCH = 0.7
+STUB = 0.26
+RISER = 0.5
+RING_CLEARANCE = 1.0
+RING_WIDTH = 0.41
+CAPM_CLEARANCE = 1.6
+
+# channel rails, bottom up
+GATE_RAILS = ["cas_gate", "cas_bias", "pbias", "enb_tg", "en_b", "en", "en_tg"]
+DRAIN_RAILS = ["vdd", "nbias_feed", "pbias", "cas_bias", "cas_gate", "en_b", "nbias", "vss"]
+
+
+def snap(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def middle(box):
+    return snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+
+
+def via1(cell, x, y):
+    """One via1 with its met1 and met2 landings, centred on (x, y)."""
+    rect(cell, layers.VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, layers.MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, layers.MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(cell, x, y):
+    rect(cell, layers.VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, layers.MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    rect(cell, layers.MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def via3(cell, x, y):
+    rect(cell, layers.VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, layers.MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    rect(cell, layers.MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def pitch(length):
+    return length + STRIP
+
+
+def span(fingers, length):
+    """Diffusion length of a row of fingers."""
+    return fingers * pitch(length) + STRIP
+
+
+def tie(cell, bar, strip):
+    """Join a dummy's gate bar to the outer strip beside it, on met1."""
+    if bar[1] > strip[3]:
+        rect(cell, layers.MET1, strip[0], strip[3], strip[2], bar[3])
+    else:
+        rect(cell, layers.MET1, strip[0], bar[1], strip[2], strip[1])
+    rect(cell, layers.MET1, min(strip[0], bar[0]), bar[1], max(strip[2], bar[2]), bar[3])
+
+
+def bank(cell, x, y, device, runs, kind, end):
+    """A row of fingers on one gate, a dummy at each end, drains given as (net, fingers) runs.
+
+    Returns the drawn device and the net of each strip, "source" for sources and for the
+    dummies' outer strips, to which the dummies' gates are tied.
+    """
+    finger, length = device[:2]
+    fingers = sum(count for _, count in runs)
+    mos = mosfet(cell, x, y, finger, length, groups=(1, fingers, 1), kind=kind, ends=(end,), well=False)
+    cover(cell, mos)
+    nets = ["source"] * (fingers + 3)
+    first = 1
+    for net, count in runs:
+        if count % 2:
+            raise ValueError(f"run of {count} fingers on {net}: runs need an even count")
+        for index in range(count // 2):
+            nets[first + 1 + 2 * index] = net
+        first += count
+    bars = mos.gate_metal[end]
+    tie(cell, bars[0], mos.strip_metal[0])
+    tie(cell, bars[-1], mos.strip_metal[-1])
+    return mos, nets
+
+
+def cover(cell, mos):
+    """Run li over the whole contact column of every strip."""
+    # Cover the whole column, because for some finger widths (5 um among them) the
+    # primitive's mcons reach past the li that it draws over the licons.
+    for strip in mos.strips:
+        rect(cell, layers.LI, strip[0] + 0.06, strip[1] + 0.06, strip[2] - 0.06, strip[3] - 0.06)
+
+
+def single(cell, x, y, device, kind, end):
+    finger, length, fingers = device
+    mos = mosfet(cell, x, y, finger, length, groups=(fingers,), kind=kind, ends=(end,), well=False)
+    cover(cell, mos)
+    return mos
+
+
+class Channel:
+    """Horizontal met2 rails, one a net, drawn once every connection is known."""
+
+    def __init__(self, nets, bottom):
+        self.y = {net: snap(bottom + RAIL / 2 + index * RAIL_PITCH) for index, net in enumerate(nets)}
+        self.reach = {net: [] for net in nets}
+        self.top = bottom + (len(nets) - 1) * RAIL_PITCH + RAIL
+
+    def touch(self, net, x):
+        self.reach[net].append(x)
+
+    def draw(self, cell):
+        for net, points in self.reach.items():
+            if not points:
+                continue
+            y = self.y[net]
+            rect(cell, layers.MET2, min(points) - 0.3, y - RAIL / 2, max(points) + 0.3, y + RAIL / 2)
+
+
+def stub(cell, channel, net, x, y):
+    """A met1 stub from y on a device to its rail, with a via1 on the rail."""
+    rail = channel.y[net]
+    far = rail + 0.2 if rail > y else rail - 0.2
+    rect(cell, layers.MET1, x - STUB / 2, y, x + STUB / 2, far)
+    via1(cell, x, rail)
+    channel.touch(net, x)
+
+
+def riser(cell, x, y0, y1):
+    """A met3 riser between two met2 rails, with a via2 at each end."""
+    rect(cell, layers.MET3, x - RISER / 2, min(y0, y1) - 0.25, x + RISER / 2, max(y0, y1) + 0.25)
+    via2(cell, x, y0)
+    via2(cell, x, y1)
+
+
+def ring_contact(cell, box, top=layers.MET3):
+    """Bring a ring side up to met2 or met3 over box, with its vias."""
+    rect(cell, layers.MET2, *box)
+    cuts(cell, layers.VIA1, grow(box, -0.085))
+    if top == layers.MET3:
+        rect(cell, layers.MET3, *box)
+        cuts(cell, layers.VIA2, grow(box, -0.085))
+
+
+def draw():
+    """Return the vco_tail cell."""
+    cell = gdstk.Cell("vco_tail")
+
+    # check the devices that share a diffusion
+    for group in ((MIRROR, REFERENCE), (PFET_DIODE, PFET_CASCODE_BIAS, PFET_NBIAS)):
+        if len({device[:2] for device in group}) > 1:
+            raise ValueError(f"devices {group} share a row and need one finger width and length")
+
+    # draw the mirror row
+    nbias_diode = single(cell, 0, 0, NBIAS_DIODE, "nfet", "bottom")
+    tie(cell, nbias_diode.gate_metal["bottom"][0], nbias_diode.strip_metal[0])
+    left_units = 2 * (MIRROR[2] // 4)
+    mirror_x = nbias_diode.diff[2] + DEVICE_GAP
+    mirror, mirror_nets = bank(cell, mirror_x, 0, MIRROR,
+                               [("tail_mid", left_units), ("ref_mid", REFERENCE[2]), ("tail_mid", MIRROR[2] - left_units)],
+                               "nfet", "bottom")
+    sense = single(cell, mirror.diff[2] + DEVICE_GAP, 0, SENSE, "nfet", "bottom")
+    row_top = MIRROR[0]
+    reference_strip = mirror_nets.index("ref_mid")
+    reference_x = middle(mirror.strips[reference_strip])[0]
+
+    # run vss over the mirror row
+    # The lane is open around the reference drain, where the iref riser passes on met2.
+    lane = (0.2, row_top - 0.2)
+    vss_strips = [metal for metal, net in zip(mirror.strip_metal, mirror_nets) if net == "source"]
+    vss_strips += [nbias_diode.strip_metal[1], sense.strip_metal[0]]
+    for metal in vss_strips:
+        cuts(cell, layers.VIA1, (metal[0] + 0.055, lane[0] + 0.085, metal[2] - 0.055, lane[1] - 0.085))
+    vss_left = (nbias_diode.strips[1][0], lane[0], reference_x - 0.45, lane[1])
+    vss_right = (reference_x + 0.45, lane[0], sense.strips[0][2], lane[1])
+    for piece in (vss_left, vss_right):
+        rect(cell, layers.MET2, *piece)
+        cuts(cell, layers.VIA2, grow(piece, -0.085))
+    rect(cell, layers.MET3, vss_left[0], lane[0], vss_right[2], lane[1])
+
+    # place the cascodes over their mirror units
+    cascode_y = row_top + ROW_GAP
+    left_centre = (mirror.strips[1][0] + mirror.strips[left_units + 1][2]) / 2
+    right_centre = (mirror.strips[left_units + 3][0] + mirror.strips[-2][2]) / 2
+    left_fingers = left_units + 2
+    right_fingers = CASCODE[2] - left_units + 2
+    cascode_left, left_nets = bank(cell, snap(left_centre - span(left_fingers, CASCODE[1]) / 2), cascode_y,
+                                   CASCODE, [("tail", left_units)], "nfet", "top")
+    cascode_right, right_nets = bank(cell, snap(right_centre - span(right_fingers, CASCODE[1]) / 2), cascode_y,
+                                     CASCODE, [("tail", CASCODE[2] - left_units)], "nfet", "top")
+    reference_cascode_x = snap(reference_x - 2 * pitch(REFERENCE_CASCODE[1]) - STRIP / 2)
+    reference_cascode, reference_cascode_nets = bank(cell, reference_cascode_x, cascode_y, REFERENCE_CASCODE,
+                                                     [("iref", REFERENCE_CASCODE[2])], "nfet", "top")
+
+    # join the rows on met1
+    bus = (row_top + BUS[0], row_top + BUS[1])
+    for metal, net in zip(mirror.strip_metal, mirror_nets):
+        if net in ("tail_mid", "ref_mid"):
+            rect(cell, layers.MET1, metal[0], metal[3], metal[2], bus[1])
+    for mos, nets in ((cascode_left, left_nets), (cascode_right, right_nets), (reference_cascode, reference_cascode_nets)):
+        for metal, net in zip(mos.strip_metal, nets):
+            if net == "source":
+                rect(cell, layers.MET1, metal[0], bus[0], metal[2], metal[1])
+    drains = [metal for metal, net in zip(mirror.strip_metal, mirror_nets) if net == "tail_mid"]
+    left_drains = [metal for metal in drains if metal[0] < reference_x]
+    right_drains = [metal for metal in drains if metal[0] > reference_x]
+    left_bus = (min(left_drains[0][0], cascode_left.diff[0]), bus[0], max(left_drains[-1][2], cascode_left.diff[2]), bus[1])
+    right_bus = (min(right_drains[0][0], cascode_right.diff[0]), bus[0], max(right_drains[-1][2], cascode_right.diff[2]), bus[1])
+    reference_bus = (reference_cascode.strip_metal[0][0], bus[0], reference_cascode.strip_metal[-1][2], bus[1])
+    for piece in (left_bus, right_bus, reference_bus):
+        rect(cell, layers.MET1, *piece)
+
+    # bridge tail_mid over the reference
+    bus_y = snap((bus[0] + bus[1]) / 2)
+    jumper = (snap(left_bus[2] - 0.4), snap(right_bus[0] + 0.4))
+    for x in jumper:
+        via1(cell, x, bus_y)
+        via2(cell, x, bus_y)
+    rect(cell, layers.MET3, jumper[0] - 0.25, bus[0], jumper[1] + 0.25, bus[1])
+
+    # stack the tail lane to met4
+    tail_lane = (cascode_y + 0.2, cascode_y + CASCODE[0] - 0.2)
+    for mos, nets in ((cascode_left, left_nets), (cascode_right, right_nets)):
+        for metal, net in zip(mos.strip_metal, nets):
+            if net == "tail":
+                cuts(cell, layers.VIA1, (metal[0] + 0.055, tail_lane[0] + 0.085, metal[2] - 0.055, tail_lane[1] - 0.085))
+        piece = (mos.diff[0], tail_lane[0], mos.diff[2], tail_lane[1])
+        rect(cell, layers.MET2, *piece)
+        cuts(cell, layers.VIA2, grow(piece, -0.085))
+    tail_bar = (cascode_left.diff[0], tail_lane[0], cascode_right.diff[2], tail_lane[1])
+    rect(cell, layers.MET3, *tail_bar)
+    rect(cell, layers.MET4, *tail_bar)
+    cuts(cell, layers.VIA3, grow(tail_bar, -0.09))
+
+    # drop iref to the mirror gate
+    mirror_bar = mirror.gate_metal["bottom"][1]
+    iref_y = snap(mirror_bar[1] - 0.5)
+    iref_top = middle(reference_cascode.strips[2])[1]
+    via1(cell, reference_x, iref_top)
+    via1(cell, reference_x, middle(mirror_bar)[1])
+    rect(cell, layers.MET2, reference_x - 0.2, iref_y - RAIL / 2, reference_x + 0.2, iref_top + 0.13)
+
+    # run iref to the sense gate
+    sense_bar = sense.gate_metal["bottom"][0]
+    sense_x = middle(sense_bar)[0]
+    rect(cell, layers.MET1, sense_x - STUB / 2, iref_y - 0.2, sense_x + STUB / 2, sense_bar[1])
+    via1(cell, sense_x, iref_y)
+    iref_rail = (reference_x - 0.2, iref_y - RAIL / 2, sense_x + 0.3, iref_y + RAIL / 2)
+    rect(cell, layers.MET2, *iref_rail)
+
+    # strap the cascode gates
+    cascode_bar_top = cascode_left.gate_metal["top"][1][3]
+    gates = Channel(GATE_RAILS, cascode_bar_top + 0.4)
+    for mos in (cascode_left, cascode_right):
+        bar = mos.gate_metal["top"][1]
+        for fraction in (0.1, 0.5, 0.9):
+            stub(cell, gates, "cas_gate", snap(bar[0] + fraction * (bar[2] - bar[0])), bar[3])
+    reference_bar = reference_cascode.gate_metal["top"][1]
+    stub(cell, gates, "cas_bias", middle(reference_bar)[0], reference_bar[3])
+
+    # lift the sense drain to pbias
+    sense_drain = sense.strip_metal[1]
+    sense_drain_x = middle(sense_drain)[0]
+    stub(cell, gates, "pbias", sense_drain_x, sense_drain[3])
+
+    # draw the device row
+    row_y = snap(gates.top + 0.5 + 0.53)
+    placed = []
+    x = 1.0
+    well_tap = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="n")
+    x = well_tap[2] + 0.8
+    pfets, pfet_nets = bank(cell, x, row_y, PFET_DIODE,
+                            [("nbias_feed", PFET_NBIAS[2] // 2), ("cas_bias", PFET_CASCODE_BIAS[2] // 2),
+                             ("pbias", PFET_DIODE[2]),
+                             ("cas_bias", PFET_CASCODE_BIAS[2] // 2), ("nbias_feed", PFET_NBIAS[2] // 2)],
+                            "pfet", "bottom")
+    placed.append((pfets, ["vdd" if net == "source" else net for net in pfet_nets], "pbias"))
+
+    # add a second well tap
+    # Magic's LU.3 wants every p diffusion within 15 um of an n tap.
+    x = pfets.diff[2] + 0.8
+    inner_tap = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="n")
+    x = inner_tap[2] + 1.0
+    singles = [
+        (NBIAS_SWITCH, "pfet", ["nbias_feed", "nbias"], "enb_tg"),
+        (INVERTER_P, "pfet", ["vdd", "en_b"], "en"),
+        (GATE_SWITCH_P, "pfet", ["cas_bias", "cas_gate"] * 2 + ["cas_bias"], "enb_tg"),
+        (GATE_SWITCH_N, "nfet", ["cas_bias", "cas_gate", "cas_bias"], "en_tg"),
+        (CASCODE_OFF, "nfet", ["vss", "cas_gate"], "enb_tg"),
+        (NBIAS_OFF, "nfet", ["vss", "nbias"], "enb_tg"),
+        (INVERTER_N, "nfet", ["vss", "en_b"], "en"),
+        (CASCODE_DIODE, "nfet", ["vss", "cas_bias"], "cas_bias"),
+    ]
+    well_right = None
+    substrate_tap = None
+    for device, kind, nets, gate in singles:
+        if kind == "nfet" and well_right is None:
+            well_right = x - 1.0 + 0.18
+            x = well_right + 0.6
+            substrate_tap = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="p")
+            x = substrate_tap[2] + 0.8
+        mos = single(cell, x, row_y, device, kind, "bottom")
+        placed.append((mos, nets, gate))
+        x = mos.diff[2] + 1.0
+    row_right = x - 1.0
+    rect(cell, layers.NWELL, well_tap[0] - 0.18, row_y - 0.18, well_right, row_y + GATE_SWITCH_P[0] + 0.18)
+
+    # wire the device row
+    device_top = row_y + max(device[0] for device, *_ in singles)
+    drains_channel = Channel(DRAIN_RAILS, device_top + 0.5)
+    for mos, nets, gate in placed:
+        for metal, net in zip(mos.strip_metal, nets):
+            stub(cell, drains_channel, net, middle(metal)[0], metal[3])
+        bars = mos.gate_metal["bottom"]
+        bar = bars[1] if len(bars) == 3 else bars[0]
+        stub(cell, gates, gate, middle(bar)[0], bar[1])
+    for box, net in ((well_tap, "vdd"), (inner_tap, "vdd"), (substrate_tap, "vss")):
+        stub(cell, drains_channel, net, middle(box)[0], box[3])
+    nbias_drain = nbias_diode.strip_metal[0]
+    stub(cell, drains_channel, "nbias", middle(nbias_drain)[0], nbias_drain[3])
+
+    # join the two channels
+    for index, net in enumerate(("pbias", "cas_bias", "cas_gate", "en_b")):
+        riser_x = snap(pfets.diff[0] + 1.5 + index * 1.0)
+        riser(cell, riser_x, gates.y[net], drains_channel.y[net])
+        gates.touch(net, riser_x)
+        drains_channel.touch(net, riser_x)
+
+    # place the filter resistors
+    resistor = res_high_po(FILTER_RESISTOR[0], FILTER_RESISTOR[1], segments=FILTER_SEGMENTS)
+    resistor_x = snap(row_right + 1.6)
+    for first, second in (("en_b", "enb_tg"), ("en", "en_tg")):
+        origin = (resistor_x, snap(min(gates.y[first], gates.y[second]) - 0.4))
+        cell.add(gdstk.Reference(resistor.cell, origin))
+        for port, net in (("r0", first), ("r1", second)):
+            pad = resistor.ports[port]
+            pad_x = snap(origin[0] + (pad[0] + pad[2]) / 2)
+            via1(cell, pad_x, gates.y[net])
+            gates.touch(net, pad_x)
+        resistor_x = snap(resistor_x + resistor.ports["implant"][2] - resistor.ports["implant"][0] + 0.9)
+
+    # place the cascode bias capacitor over the gate channel
+    # Only met1 and met2 pass under it, and its plates keep 1.2 um from the tail lane's met3.
+    cascode_cap = cap_mim_m3_1(*CASCODE_CAP)
+    cap_x = snap(resistor_x + 1.0)
+    cap_y = snap(tail_lane[1] + 1.2 + CAPM_METAL3_ENCLOSURE + 0.1)
+    cell.add(gdstk.Reference(cascode_cap.cell, (cap_x, cap_y)))
+
+    # strap its top plate to cas_bias beside it
+    strap_x = snap(cap_x - CAPM_CLEARANCE - 0.25)
+    rect(cell, layers.MET4, strap_x - 0.25, gates.y["cas_bias"] - 0.25, strap_x + 0.25, cap_y + 2.0)
+    rect(cell, layers.MET4, strap_x - 0.25, cap_y + 1.5, cap_x + 1.0, cap_y + 2.0)
+    via3(cell, strap_x, gates.y["cas_bias"])
+    via2(cell, strap_x, gates.y["cas_bias"])
+    gates.touch("cas_bias", strap_x)
+    cascode_cap_bottom = tuple(value + offset for value, offset in zip(cascode_cap.ports["bottom"], (cap_x, cap_y) * 2))
+
+    # place the filter capacitors
+    filter_cap = cap_mim_m3_1(*FILTER_CAP)
+    filter_y = snap(drains_channel.top + CAPM_CLEARANCE)
+    filter_bottoms = []
+    for index, net in enumerate(("en_tg", "enb_tg")):
+        filter_x = snap(pfets.diff[0] + 6.0 + index * (FILTER_CAP[0] + 2.0))
+        cell.add(gdstk.Reference(filter_cap.cell, (filter_x, filter_y)))
+        strap = snap(filter_x + 1.0 + index * 2.0)
+        rect(cell, layers.MET4, strap - 0.25, gates.y[net] - 0.25, strap + 0.25, filter_y + 1.0)
+        via3(cell, strap, gates.y[net])
+        via2(cell, strap, gates.y[net])
+        gates.touch(net, strap)
+        filter_bottoms.append(tuple(value + offset for value, offset in zip(filter_cap.ports["bottom"], (filter_x, filter_y) * 2)))
+
+    # surround with a substrate ring
+    inner = cell.bounding_box()
+    ring = (snap(inner[0][0] - RING_CLEARANCE - RING_WIDTH), snap(inner[0][1] - RING_CLEARANCE - RING_WIDTH),
+            snap(inner[1][0] + RING_CLEARANCE + RING_WIDTH), snap(inner[1][1] + RING_CLEARANCE + RING_WIDTH))
+    tap_ring(cell, ring, RING_WIDTH)
+    left_side = (ring[0], ring[0] + RING_WIDTH)
+    right_side = (ring[2] - RING_WIDTH, ring[2])
+    top_side = (ring[3] - RING_WIDTH, ring[3])
+
+    # tie vss to the ring
+    for side, start in ((left_side, vss_left[0]), (right_side, vss_right[2])):
+        rect(cell, layers.MET2, min(side[0], start), lane[0], max(side[1], start), lane[1])
+        rect(cell, layers.MET3, min(side[0], start), lane[0], max(side[1], start), lane[1])
+        ring_contact(cell, (side[0], lane[0], side[1], lane[1]))
+    vss_y = drains_channel.y["vss"]
+    ring_contact(cell, (left_side[0], vss_y - RAIL / 2, left_side[1], vss_y + RAIL / 2), top=layers.MET2)
+    drains_channel.touch("vss", left_side[0] + 0.3)
+
+    # tie the bottom plates to the ring
+    for bottom in filter_bottoms:
+        column = (bottom[0] + 1.0, bottom[3], bottom[0] + 3.0, top_side[1])
+        rect(cell, layers.MET3, *column)
+        ring_contact(cell, (column[0], top_side[0], column[2], top_side[1]))
+    bottom = cascode_cap_bottom
+    row = (bottom[2], bottom[1] + 5.0, right_side[1], bottom[1] + 7.0)
+    rect(cell, layers.MET3, *row)
+    ring_contact(cell, (right_side[0], row[1], right_side[1], row[3]))
+    column = (bottom[0] + 5.0, bottom[3], bottom[0] + 7.0, top_side[1])
+    rect(cell, layers.MET3, *column)
+    ring_contact(cell, (column[0], top_side[0], column[2], top_side[1]))
+
+    # draw the rails
+    gates.draw(cell)
+    drains_channel.draw(cell)
+
+    # label the ports
+    centre_x = middle(tail_bar)[0]
+    label(cell, layers.MET4, "tail", centre_x, middle(tail_bar)[1], tail_bar)
+    label(cell, layers.MET2, "iref", sense_x, iref_y, (sense_x - 0.3, iref_y - 0.2, sense_x + 0.3, iref_y + 0.2))
+    for channel, net in ((drains_channel, "nbias"), (drains_channel, "vdd"), (gates, "en")):
+        y = channel.y[net]
+        x = min(channel.reach[net])
+        label(cell, layers.MET2, net, x, y, (x - 0.3, y - 0.2, x + 0.3, y + 0.2))
+    vss_end = (ring[0], lane[0], vss_left[0], lane[1])
+    label(cell, layers.MET3, "vss", *middle(vss_end), vss_end)
+    return cell
