@@ -19,8 +19,11 @@ sizing: setup
 	$(PYTHON) -m vco.sizing
 
 # block benches at one corner
-blocks: setup
-	$(PYTHON) -m vco.blocks --corner $(CORNER)
+BLOCK_BENCHES = vco_pair:pair vco_varactor:varactor_cv vco_bank:bank vco_tail:tail
+blocks: setup gds
+	for entry in $(BLOCK_BENCHES); do \
+	  signoff sim signoff/$${entry%%:*}.toml $${entry##*:} --corner $(CORNER) || exit 1; \
+	done
 
 # datasheet curves, committed in doc/
 plots: setup
@@ -53,7 +56,7 @@ LOCKED = tt ss_hot ss_cold ff_cold
 # every main bench once at each crossing of the specification's ranges, logs in build/crossings
 crossings: setup gds
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in osc negr trim bands; do \
+	for corner in $(CROSSINGS); do for bench in pair varactor_cv bank tail osc negr trim bands; do \
 	  signoff sim $(RECORDS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench at $$corner: exit $$?, $$(tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1)"; \
 	done; done
