@@ -10,7 +10,7 @@ OUTPUT = ROOT / "build" / "gds"
 
 # drawn cells and the module that draws each
 CELLS = {"vco_pair": "layout.pair", "vco_varactor": "layout.varactor", "vco_bank": "layout.bank", "vco_tail": "layout.tail"}
-DRAWN = ["vco_pair", "vco_bank", "vco_tail"]
+DRAWN = ["vco_pair", "vco_varactor", "vco_bank", "vco_tail"]
 
 
 def write(name, folder=OUTPUT):
