@@ -16,7 +16,7 @@ UNIT_RESISTOR_LENGTH = 120
 UNIT_RESISTOR_SEGMENTS = 12
 
 # fixed capacitance
-FIXED_MIM_COUNT = 14
+FIXED_MIM_COUNT = 2
 FIXED_MIM_SIDE = 3.97
 
 # bias generator of one bit

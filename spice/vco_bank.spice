@@ -34,22 +34,10 @@ XC1 gate vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .subckt vco_bank tankp tankn b0 b1 b2 b3 vdd vss
 * fixed capacitance, 34 fF differential each, so 68 fF per side per instance
-* 14 instances put code 0 at 2.71 GHz at 0.3 V and tt
+* Two are left once the drawn blocks' wiring is counted, which puts code 7 at 2.44 GHz at 1.2 V and tt.
 * Plates alternate so that tankp and tankn see the same bottom-plate load.
 XF1 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 XF2 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF3 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF4 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF5 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF6 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF7 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF8 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF9 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF10 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF11 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF12 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF13 tankp tankn sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-XF14 tankn tankp sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
 
 * switch-node bias, one generator a bit
 XB0 bias0 b0 gate0 vdd vss vco_bank_bias
