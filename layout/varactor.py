@@ -27,7 +27,9 @@ TUNE_STRAP = (2.1, 2.9)
 TUNE_LINE_WIDTH = 2.0
 
 # capacitors, capm side in um
-COUPLING_SIDE = 16.45
+COUPLING_SIDE = 16.0
+COUPLING_COLUMNS = 2
+COUPLING_ROWS = 3
 BIAS_SIDE = 31.0
 DECOUPLING_SIDE = 16.1
 CAPM_GAP = 1.0
@@ -65,7 +67,9 @@ DECOUPLING_DROP = (-12.0, -9.0)
 TANK_LANDING = 2.6
 TANK_STRAP = (-42.3, -40.1)
 VSS_DROP = (-42.38, -40.38)
-TOP = 91.0
+COUPLING_WIDTH = COUPLING_COLUMNS * (COUPLING_SIDE + CAPM_GAP) - CAPM_GAP
+COUPLING_HEIGHT = COUPLING_ROWS * (COUPLING_SIDE + CAPM_GAP) - CAPM_GAP
+TOP = COUPLING_Y + COUPLING_HEIGHT + 0.14
 
 # resistor strip
 FEED_Y = -10.86
@@ -183,31 +187,31 @@ def gate_wiring(top):
     rect(top, layers.MET3, GATEN_BUS[0] - 0.2, GATEN_STRAP[0], ARRAY_WIDTH - GATE_BRIDGE[0], GATEN_STRAP[1])
 
     # bridge on met4 into the coupling groups' top plates
-    inner = COUPLING_X + 2 * COUPLING_SIDE + CAPM_GAP - 1.0
+    inner = COUPLING_X + COUPLING_WIDTH - 1.0
     for strap, flip in ((GATEP_STRAP, lambda box: box), (GATEN_STRAP, mirrored)):
         via_stack(top, flip((GATE_BRIDGE[0], strap[0], GATE_BRIDGE[1], strap[1])), layers.MET3, layers.MET4)
         rect(top, layers.MET4, *flip((inner, strap[0], GATE_BRIDGE[1], strap[1])))
 
 
 def coupling_group(top, flip):
-    """Four coupling MIMs on one bottom plate, with the tank strap on the outer edge."""
+    """Coupling MIMs on one bottom plate, with the tank strap on the outer edge."""
     part = cap_mim_m3_1(COUPLING_SIDE, COUPLING_SIDE)
     pitch = COUPLING_SIDE + CAPM_GAP
-    span = 2 * COUPLING_SIDE + CAPM_GAP
     x0, y0 = COUPLING_X, COUPLING_Y
+    x1, y1 = x0 + COUPLING_WIDTH, y0 + COUPLING_HEIGHT
 
     # place the MIMs
-    for column in range(2):
-        for row in range(2):
+    for column in range(COUPLING_COLUMNS):
+        for row in range(COUPLING_ROWS):
             left, bottom = x0 + column * pitch, y0 + row * pitch
             box = flip((left, bottom, left + COUPLING_SIDE, bottom + COUPLING_SIDE))
             top.add(gdstk.Reference(part.cell, (box[0], box[1])))
 
     # join the plates, and land the tank strap on the bottom one
-    plate = flip((x0 - 0.14 - TANK_LANDING, y0 - 0.14, x0 + span + 0.14, y0 + span + 0.14))
+    plate = flip((x0 - 0.14 - TANK_LANDING, y0 - 0.14, x1 + 0.14, y1 + 0.14))
     strap = flip((TANK_STRAP[0], y0 - 0.04, TANK_STRAP[1], TOP))
     rect(top, layers.MET3, *plate)
-    rect(top, layers.MET4, *flip((x0 + 0.075, y0 + 0.075, x0 + span - 0.075, y0 + span - 0.075)))
+    rect(top, layers.MET4, *flip((x0 + 0.075, y0 + 0.075, x1 - 0.075, y1 - 0.075)))
     rect(top, layers.MET4, *strap)
     cuts(top, layers.VIA3, (strap[0] + 0.065, strap[1] + 0.1, strap[2] - 0.065, plate[3] - 0.1))
     return strap
@@ -217,7 +221,7 @@ def side_column(top, side):
     """Coupling, gate bias and tune decoupling MIMs of one side; the tank strap."""
     flip = mirrored if side == "n" else (lambda box: box)
     strap = coupling_group(top, flip)
-    middle = COUPLING_X + COUPLING_SIDE + CAPM_GAP / 2
+    middle = COUPLING_X + COUPLING_WIDTH / 2
 
     # place the gate bias MIM and the tune decoupling MIMs
     bias = (middle - BIAS_SIDE / 2, BIAS_Y, middle + BIAS_SIDE / 2, BIAS_Y + BIAS_SIDE)

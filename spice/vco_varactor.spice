@@ -1,16 +1,21 @@
 * tuning varactors
 
 .subckt vco_varactor tankp tankn vtune vdd vss
-* coupling, 2.2 pF a side, top plate on the gate
-* The MIM is 1.5 times the varactor's least capacitance, so a 0.5 V tank swing reaches the gate as 0.3 V.
-XCP1 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCP2 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCP3 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCP4 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCN1 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCN2 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCN3 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
-XCN4 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.45 l=16.45
+* coupling, 3.1 pF a side, top plate on the gate
+* The larger coupling restores the tuning span that the gate wiring's fixed capacitance took.
+* That wiring also loads the gate, so a 0.5 V tank swing still reaches it as 0.34 V at most.
+XCP1 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCP2 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCP3 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCP4 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCP5 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCP6 gatep tankp sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN1 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN2 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN3 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN4 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN5 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
+XCN6 gaten tankn sky130_fd_pr__cap_mim_m3_1 w=16.0 l=16.0
 
 * varactor rows, 2760 um of 0.18 um gate a side, n-well at vdd
 * Each row between well taps is its own instance. The kit's BSIM4 body network is a
@@ -83,8 +88,8 @@ XCB1 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCB2 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * 2 kohm gate feeds
-* A feed either well below or well above the gate node's 4.5 pF at 1 MHz is quiet. At 2 kohm it loads
-* each tank side with about 0.2 mS, and the gates follow gbias within 10 ns.
+* A feed either well below or well above the gate node's 5 to 8 pF at 1 MHz is quiet. At 2 kohm it loads
+* each tank side with about 0.2 mS, and the gates follow gbias within 20 ns.
 XRGP gbias gatep vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 XRGN gbias gaten vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 
