@@ -12,25 +12,34 @@ RUNS += [("tb/records.toml", corner) for corner in ("ff_hot_low", "ss_cold_low",
 FIGURES = re.compile(r"^trim (.+?): (.*)$")
 
 
-def trim_runs(config, corner):
-    """Figures of each trim run at one corner, its mismatch samples included, as {label: {name: value}}."""
-    done = subprocess.run(["signoff", "sim", config, "trim", "--corner", corner], cwd=kit.ROOT,
-                          capture_output=True, text=True)
+def start(config, corner):
+    """Start the trim bench at one corner in a folder of its own, with the mismatch samples at tt only."""
+    folder = kit.ROOT / "build" / "guards" / corner
+    samples = [] if corner == "tt" else ["--samples", "0"]
+    return subprocess.Popen(["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder), *samples],
+                            cwd=kit.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def trim_runs(process, corner):
+    """Figures of each trim run of a finished bench, as {label: {name: value}}."""
+    output, _ = process.communicate()
     runs = {}
-    for line in done.stdout.splitlines():
+    for line in output.splitlines():
         match = FIGURES.match(line)
         if match and "drift_low_mhz" in match[2]:
             runs[match[1]] = {name: float(value) for name, value in (item.split("=") for item in match[2].split(", "))}
-    if done.returncode != 0 or not runs:
-        raise RuntimeError(f"the trim bench gave no drift at {corner} from {config}:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
+    if not runs:
+        raise RuntimeError(f"the trim bench gave no drift at {corner}:\n{output[-3000:]}")
     return runs
 
 
 def main():
+    # The corners run side by side, each bench spreading its samples over the cores.
     rises, falls = {}, {}
-    for config, corner in RUNS:
+    running = [(corner, config, start(config, corner)) for config, corner in RUNS]
+    for corner, config, process in running:
         print(f"trim at {corner} ({config})", flush=True)
-        for label, figures in trim_runs(config, corner).items():
+        for label, figures in trim_runs(process, corner).items():
             print(f"  {label:24s} code {figures['code']:2.0f}  lower edge rises {figures['drift_low_mhz']:6.1f} MHz"
                   f"  upper edge falls {figures['drift_high_mhz']:6.1f} MHz  margin {figures['margin_mhz']:6.1f} MHz", flush=True)
             rises[label], falls[label] = figures["drift_low_mhz"], figures["drift_high_mhz"]

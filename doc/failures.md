@@ -36,3 +36,56 @@ tuning_coverage failed at ff_cold by 7.4 MHz. The trim took a 5 MHz guard for th
 trim bench's own supply and temperature runs showed f(0.3 V) falling by up to 14.1 MHz when hot, so the
 procedure picked code 14 where code 13 had 13 MHz to spare. The upper guard is now 16 MHz, from the
 worst drift seen over all corners and samples. The lower guard of 55 MHz covers the 50.9 MHz seen at ss.
+
+## Sizing that read 3.0 where negr read 2.71
+
+The sizing script put the first pair at a start-up ratio of 3.0 at ss_hot, code 15, 1.5 V, while the
+negr bench measured 2.71 on the same circuit. The script took its gm from tables swept with the source
+on the substrate, while the pair's sources sit on the tail node about 0.5 V above it, and it estimated
+its own resonance at 2.11 GHz where negr found 1.96 GHz, with the other losses assumed at 20% of the
+inductor's. The tables are now swept at a source-to-bulk voltage of 0.5 V with the pair's 6.7 um finger,
+and the script takes the resonance and the other losses (16% of the inductor's) from the negr bench at
+the sizing case. It now reads 3.16 for the drawn pair where negr reads 3.22.
+
+## Fewer, longer fingers changed the pair's model bin
+
+Going from 12 fingers of 20.1 um to 40 fingers of 6 um at the same width raised negr's small-signal
+resonance at ss_hot, code 15, 1.5 V from 1.96 to 2.04 GHz and its ratio from 2.71 to 3.20, far more than
+the smaller gate resistance explains. The kit bins nfet_01v8 by finger width, and the two widths fall in
+bins with different capacitance. The large-signal bands moved much less, because the pair's
+capacitance over a full swing is set mostly by its triode part. The pair was re-sized and the bands
+re-centred on the frequency runs, not on negr's small-signal resonance.
+
+## Per-finger extraction made the whole macro three times slower
+
+With only the pair drawn, the osc bench took 56 s of CPU a run against 20 s on the schematic, because
+Magic writes every finger as its own device (100 for the pair, 1104 for the varactors). layout/merge.py
+now writes each set of identical parallel fingers of the extraction once, with m, and signoff/vco.toml
+simulates that netlist, which signoff checks against the schematic. m scales every element of the
+kit's model, its mismatch term included, so the merged netlist gave the same figures as Magic's to
+eight digits on the varactor bench.
+
+## Extraction took a fifth of every band's span
+
+With the four blocks drawn, the bands at tt fell by about 220 MHz and each code's span between 0.3 and
+1.5 V shrank from 152 to 208 MHz to 117 to 149 MHz, which left too little span for 80 MHz of band and
+the 70 MHz of edge drift that the trim guards against. The drawn varactor gates carry about 300 fF a
+side of fixed capacitance (poly over the n-well, gate straps over the tune wiring), which dilutes the
+varactor's swing behind the coupling MIM. The coupling grew from four to six MIMs a side, so the path's
+capacitance change over the tuning range grew by half, and the fixed MIMs went from 14 to 2 to
+re-centre code 7 at 1.2 V. The gate swing at 0.3 V rose to 0.31 to 0.34 V for a 0.5 V tank swing,
+above the 0.3 V first budgeted, and oxide_voltage was checked again at every corner.
+
+## The varactor block's own Q row missed by 1.2
+
+With six coupling MIMs of 16.45 um a side, the varactor path's Q at 1.5 V read 288.8 at ff_cold against
+the block row's 290, because a larger coupling passes more of the varactor's own loss to the tank. The
+coupling MIMs were reduced to 16.0 um, which costs about 4% of the span, and the row reads 298 there.
+
+## Bank loss at code 0 doubled in extraction
+
+The bank's conductance at code 0 rose from 97 to 188 uS a side at tt once drawn. The 120 kohm bias
+resistors of each unit carry their own capacitance along their length, while the kit's model puts it
+at the two ends, so the drawn resistor is a lossy line whose loss does not fall with its length. Code 0
+is the lightest load of the tank, so negative_conductance keeps its worst case at code 15, and no fix
+was made.
