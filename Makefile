@@ -20,7 +20,7 @@ sizing: setup
 
 # block benches at one corner
 BLOCK_BENCHES = vco_pair:pair vco_varactor:varactor_cv vco_bank:bank vco_tail:tail
-blocks: setup gds
+blocks: setup extract
 	for entry in $(BLOCK_BENCHES); do \
 	  signoff sim signoff/$${entry%%:*}.toml $${entry##*:} --corner $(CORNER) || exit 1; \
 	done
@@ -52,30 +52,32 @@ pictures: gds
 RECORDS = tb/records.toml
 CROSSINGS = ff_hot_low ss_cold_low ff_cold_high tt_hot_low ss_hot_high tt_cold_high
 LOCKED = tt ss_hot ss_cold ff_cold
+space := $(subst ,, )
+comma := ,
 
-# every main bench once at each crossing of the specification's ranges, logs in build/crossings
-crossings: setup gds
+# every main bench once at each crossing of the specification's ranges, without mismatch samples, logs in build/crossings
+crossings: setup extract
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in pair varactor_cv bank tail osc negr trim bands; do \
-	  signoff sim $(RECORDS) $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	  signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
 	  echo "$$bench at $$corner: exit $$?, $$(tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1)"; \
 	done; done
 
 # drift of the trimmed edges over the corners, crossings and samples, against the trim's guards
-guards: setup gds
+guards: setup extract
 	$(PYTHON) -m vco.guards
 
 # least inductor Q for which negative_conductance holds at ss_hot
-inductor-q: setup gds
+inductor-q: setup extract
 	$(PYTHON) -m vco.inductor
 
 # tuning-port and varactor gate noise at 1 MHz, typical
-noise: setup gds
+noise: setup extract
 	signoff sim $(RECORDS) noise --corner tt
 
 # 3 us runs from enable at code 7 and 1.2 V, against the osc bench's 250 ns figure
-settle: setup gds
-	for corner in $(LOCKED); do signoff sim $(RECORDS) settle --corner $$corner; done
+settle: setup extract
+	signoff sim $(RECORDS) settle --corner $(subst $(space),$(comma),$(LOCKED))
 
 test: setup
 	$(PYTHON) -m pytest -v tests

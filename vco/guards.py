@@ -9,37 +9,48 @@ from vco import kit, trim
 # the trim bench sweeps supply and temperature itself, so only process and passives are new at the crossings
 RUNS = [("signoff/vco.toml", corner) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")]
 RUNS += [("tb/records.toml", corner) for corner in ("ff_hot_low", "ss_cold_low", "ff_cold_high", "ss_hot_high")]
-FIGURES = re.compile(r"^trim (.+?): (.*)$")
+FIGURE = re.compile(r"^(code|drift_low_mhz|drift_high_mhz|margin_mhz) = (\S+)$", re.MULTILINE)
+NAMES = ("code", "drift_low_mhz", "drift_high_mhz", "margin_mhz")
+
+
+def folder(corner):
+    return kit.ROOT / "build" / "guards" / corner
 
 
 def start(config, corner):
     """Start the trim bench at one corner in a folder of its own, with the mismatch samples at tt only."""
-    folder = kit.ROOT / "build" / "guards" / corner
     samples = [] if corner == "tt" else ["--samples", "0"]
-    return subprocess.Popen(["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder), *samples],
-                            cwd=kit.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return subprocess.Popen(["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder(corner)), *samples],
+                            cwd=kit.ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
-def trim_runs(process, corner):
-    """Figures of each trim run of a finished bench, as {label: {name: value}}."""
-    output, _ = process.communicate()
+def trim_runs(corner):
+    """Figures of each trim run of a finished bench, read from its runs' logs, as {label: {name: value}}."""
+    expected = [corner] + ([f"tt_sample_{sample}" for sample in range(1, 9)] if corner == "tt" else [])
     runs = {}
-    for line in output.splitlines():
-        match = FIGURES.match(line)
-        if match and "drift_low_mhz" in match[2]:
-            runs[match[1]] = {name: float(value) for name, value in (item.split("=") for item in match[2].split(", "))}
-    if not runs:
-        raise RuntimeError(f"the trim bench gave no drift at {corner}:\n{output[-3000:]}")
+    for label in expected:
+        log = folder(corner) / "spec" / "trim" / label / "command.log"
+        figures = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+        if sorted(figures) != sorted(NAMES):
+            raise RuntimeError(f"the trim run {label} gave no drift figures in {log}")
+        runs[label] = {name: float(value) for name, value in figures.items()}
     return runs
 
 
-def main():
-    # The corners run side by side, each bench spreading its samples over the cores.
+def main(arguments):
+    # The corners run side by side, each bench spreading its samples over the cores; --read only
+    # reads the logs of an earlier run.
+    if arguments not in ([], ["--read"]):
+        print("usage: python3 -m vco.guards [--read]", file=sys.stderr)
+        return 2
+    if not arguments:
+        running = [start(config, corner) for config, corner in RUNS]
+        for process in running:
+            process.wait()
     rises, falls = {}, {}
-    running = [(corner, config, start(config, corner)) for config, corner in RUNS]
-    for corner, config, process in running:
+    for config, corner in RUNS:
         print(f"trim at {corner} ({config})", flush=True)
-        for label, figures in trim_runs(process, corner).items():
+        for label, figures in trim_runs(corner).items():
             print(f"  {label:24s} code {figures['code']:2.0f}  lower edge rises {figures['drift_low_mhz']:6.1f} MHz"
                   f"  upper edge falls {figures['drift_high_mhz']:6.1f} MHz  margin {figures['margin_mhz']:6.1f} MHz", flush=True)
             rises[label], falls[label] = figures["drift_low_mhz"], figures["drift_high_mhz"]
@@ -54,4 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -19,7 +19,8 @@ LINE = re.compile(r"^negr \S+ code=(\d+) tank_q=([\d.]+) vtune=([\d.]+): (.*)$")
 def ratios(qualities, config="signoff/vco.toml"):
     """Least gm_ratio over the row's codes and tuning voltages at each tank Q."""
     values = ",".join(f"{quality:g}" for quality in qualities)
-    done = subprocess.run(["signoff", "sim", config, "negr", "--corner", CORNER, "--at", f"tank_q={values}"],
+    done = subprocess.run(["signoff", "sim", config, "negr", "--corner", CORNER, "--at", f"tank_q={values}",
+                           "--out", str(kit.ROOT / "build" / "inductor")],
                           cwd=kit.ROOT, capture_output=True, text=True)
     least = {}
     for line in done.stdout.splitlines():
