@@ -55,13 +55,15 @@ LOCKED = tt ss_hot ss_cold ff_cold
 space := $(subst ,, )
 comma := ,
 
-# every main bench once at each crossing of the specification's ranges, without mismatch samples, logs in build/crossings
+# every main bench once at each crossing of the specification's ranges, without mismatch samples,
+# the six crossings of a bench side by side; logs in build/crossings
 crossings: setup extract
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do for bench in pair varactor_cv bank tail osc negr trim bands; do \
-	  signoff sim $(RECORDS) $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
-	  echo "$$bench at $$corner: exit $$?, $$(tail -n 2 build/crossings/$$bench.$$corner.log | head -n 1)"; \
-	done; done
+	for bench in pair varactor_cv bank tail osc negr trim bands; do \
+	  signoff sim $(RECORDS) $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) --samples 0 \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1; \
+	  echo "$$bench: exit $$?"; \
+	done
 
 # drift of the trimmed edges over the corners, crossings and samples, against the trim's guards
 guards: setup extract

@@ -45,8 +45,11 @@ RING_WIDTH = 0.41
 CAPM_CLEARANCE = 1.6
 
 # channel rails, bottom up
+# The cascode gate and nbias carry tens of mV of ripple at twice the tank frequency, so the
+# enable wires keep quiet rails between them and those two: en_b on a neighbour of either
+# rippled by 3 mV and lifted the enable inverter's gate-to-drain voltage past 1.98 V.
 GATE_RAILS = ["cas_gate", "cas_bias", "pbias", "enb_tg", "en_b", "en", "en_tg"]
-DRAIN_RAILS = ["vdd", "nbias_feed", "pbias", "cas_bias", "cas_gate", "en_b", "nbias", "vss"]
+DRAIN_RAILS = ["en_b", "vdd", "nbias_feed", "pbias", "cas_bias", "cas_gate", "nbias", "vss"]
 
 
 def snap(value):
@@ -355,7 +358,7 @@ def draw():
     stub(cell, drains_channel, "nbias", middle(nbias_drain)[0], nbias_drain[3])
 
     # join the two channels
-    for index, net in enumerate(("pbias", "cas_bias", "cas_gate", "en_b")):
+    for index, net in enumerate(("cas_gate", "cas_bias", "pbias", "en_b")):
         riser_x = snap(pfets.diff[0] + 1.5 + index * 1.0)
         riser(cell, riser_x, gates.y[net], drains_channel.y[net])
         gates.touch(net, riser_x)
@@ -390,14 +393,14 @@ def draw():
     gates.touch("cas_bias", strap_x)
     cascode_cap_bottom = tuple(value + offset for value, offset in zip(cascode_cap.ports["bottom"], (cap_x, cap_y) * 2))
 
-    # place the filter capacitors
+    # place the filter capacitors, then the enable decoupling capacitors, in one row
     filter_cap = cap_mim_m3_1(*FILTER_CAP)
     filter_y = snap(drains_channel.top + CAPM_CLEARANCE)
     filter_bottoms = []
-    for index, net in enumerate(("en_tg", "enb_tg")):
+    for index, net in enumerate(("en_tg", "enb_tg", "en", "en_b")):
         filter_x = snap(pfets.diff[0] + 6.0 + index * (FILTER_CAP[0] + 2.0))
         cell.add(gdstk.Reference(filter_cap.cell, (filter_x, filter_y)))
-        strap = snap(filter_x + 1.0 + index * 2.0)
+        strap = snap(filter_x + 1.0 + (index % 3) * 2.0)
         rect(cell, layers.MET4, strap - 0.25, gates.y[net] - 0.25, strap + 0.25, filter_y + 1.0)
         via3(cell, strap, gates.y[net])
         via2(cell, strap, gates.y[net])

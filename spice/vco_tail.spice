@@ -46,5 +46,9 @@ XRtg_n en en_tg vss sky130_fd_pr__res_high_po w=0.35 l=19
 XRtg_p en_b enb_tg vss sky130_fd_pr__res_high_po w=0.35 l=19
 XCtg_n en_tg vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XCtg_p enb_tg vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+* en comes through the chip's 1 kohm logic driver and en_b from the inverter, both at a rail with
+* no oxide margin left; 0.1 pF on each holds the ripple coupled from the switch gates under 0.3 mV.
+XCen en vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+XCen_b en_b vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 XMcas_off cas_gate enb_tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -89,3 +89,23 @@ resistors of each unit carry their own capacitance along their length, while the
 at the two ends, so the drawn resistor is a lossy line whose loss does not fall with its length. Code 0
 is the lightest load of the tank, so negative_conductance keeps its worst case at code 15, and no fix
 was made.
+
+## Oxide voltage 1.981 V at ff_cold, on the enable inverter
+
+With the tail extracted, oxide_voltage read 1.982 V at ff_cold, first at the enable inverter's pfet and,
+once the rails were reordered, 1.981 V at its nfet. Both have a gate at en, 1.98 V against a rail, so any
+ripple on en or en_b is stress. The cascode gate ripples about 50 mV at twice the oscillation frequency,
+and reached en_b through 3.3 fF of neighbouring rail, and en through the 2.3 fF of the en_tg filter
+resistor and the switch-gate wiring; en is driven through the chip's 1 kohm and rippled 0.9 mV peak to
+peak. The gate channel's rails were reordered so that en_b lies beside vdd rather than the cascode gate,
+and en and en_b each got 0.1 pF of MIM to vss. oxide_voltage reads 1.980 V at ff_cold again
+(`signoff sim signoff/vco.toml osc --corner ff_cold --samples 0`, extracted).
+
+## Varactor gate-to-well stress at 1.98 V and 125 C, at a crossing
+
+At ss with 1.98 V and 125 C, a crossing and not a locked corner, the varactor gates dip 0.45 V below
+their bias of 2vdd/9 at code 0 and 0.3 V, so the gate to n-well voltage reaches 1.996 V (1.984 V at tt,
+1.98 V, -40 C). Raising the bias to 4vdd/17 from seventeen segments of 20.75 um moved it up 26 mV, but
+the varactor block's Q row at 1.5 V fell from 298 to 288.99 at ff_cold, against its 290, because the
+gates sit less far into inversion at the top of the tuning range. The bias stays at 2vdd/9, and the
+crossing is written down as a miss in the record of the crossings.
