@@ -14,7 +14,7 @@ setup:
 	PIP_DISABLE_PIP_VERSION_CHECK=1 PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -r requirements.txt
 
 # gm/ID tables and the pair's sizes
-sizing: setup
+sizing: setup extract
 	$(PYTHON) -m vco.gmid
 	$(PYTHON) -m vco.sizing
 
@@ -26,11 +26,11 @@ blocks: setup extract
 	done
 
 # datasheet curves, committed in doc/
-plots: setup
-	$(PYTHON) -m vco.plots --corner $(CORNER)
+plots: setup extract
+	signoff sim $(RECORDS) tuning --corner $(CORNER) --samples 0 --out build/tuning
 
 # one bench at one corner while designing
-osc negr trim bands drift: setup
+osc negr trim bands drift: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # drawn core cells, written to build/gds
@@ -77,9 +77,16 @@ inductor-q: setup extract
 noise: setup extract
 	signoff sim $(RECORDS) noise --corner tt
 
-# 3 us runs from enable at code 7 and 1.2 V, against the osc bench's 250 ns figure
+# 4 us runs from enable at code 7, against the 250 ns and 25 ns figures of CI: at 1.2 V (function_typical)
+# and 0.9 V (drift) at the locked corners, and at the band edges 0.3 and 1.5 V at tt; the three sets side by side
+SETTLE_SETS = typical:$(subst $(space),$(comma),$(LOCKED)):1.2 drift:$(subst $(space),$(comma),$(LOCKED)):0.9 edges:tt:0.3,1.5
 settle: setup extract
-	signoff sim $(RECORDS) settle --corner $(subst $(space),$(comma),$(LOCKED))
+	mkdir -p build/settle
+	pids=""; for set in $(SETTLE_SETS); do name=$${set%%:*}; rest=$${set#*:}; \
+	  signoff sim $(RECORDS) settle --corner $${rest%%:*} --at vtune=$${rest#*:} --out build/settle/$$name \
+	    > build/settle/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for set in $(SETTLE_SETS); do cat build/settle/$${set%%:*}.log; done; exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -v tests

@@ -83,7 +83,10 @@ XRD6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD7 divider6 gbias vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD8 gbias divider7 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD9 divider7 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-* 4 pF holds the divider's own noise near 6 nV/rtHz at 1 MHz
+* 4 pF holds the divider's own noise near 6 nV/rtHz at 1 MHz. Once the tank swings, the gates draw
+* about 0.3 uA each (0.66 mV across a 2 kohm feed at tt in make settle), and through the divider's
+* 62 kohm gbias sinks by up to 30 mV with about 1 us. The overview pullrange-vco, section Settling of
+* the varactor bias, gives how far the figures of CI lie from settled.
 XCB1 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCB2 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 

@@ -1,4 +1,4 @@
-settle: oscillator and varactor bias over 3 us from enable
+settle: oscillator and varactor bias over 4 us from enable
 
 .include ../spice/vco_top.spice
 .include load/divider_input.spice
@@ -19,7 +19,7 @@ Ikick xdut.tankn xdut.tankp PULSE(0 {kick_current} 10n 1p 1p 50p 1)
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 3u 0 10p
+tran 5p 4u 0 10p
 write settle.raw
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Frequency and varactor bias means over a long run, against the osc bench's 250 ns window."""
+"""Frequency and varactor bias means over a long run, against the osc bench's 250 ns window and the
+frequency runs' early one."""
 
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 from vco.measure import frequency_ghz, rising_crossings
 from vco.raw import read_raw
 
-WINDOW_ENDS_NS = (250, 500, 1000, 2000, 2500, 3000)
+WINDOW_ENDS_NS = (50, 250, 500, 1000, 2000, 3000, 3500, 4000)
 CYCLES = 20
 BIAS_NODES = ("gatep", "gaten", "gbias", "tune")
 
@@ -40,11 +41,16 @@ def main(arguments):
         print(f"* to {end:4d} ns  {frequency * 1e3:9.3f} MHz  " + "  ".join(f"{name} {value * 1e3:7.2f} mV" for name, value in means.items()))
 
     # distance of the osc window from the settled one, and the settling of the last 500 ns
+    # The frequency runs of the trim and bands benches kick the tank to its full swing and read it
+    # by 25 ns, so the 50 ns window, the first with a settled swing here, stands for them.
     settled, last_means = rows[WINDOW_ENDS_NS[-1]]
-    early, early_means = rows[WINDOW_ENDS_NS[0]]
+    first, _ = rows[50]
+    early, early_means = rows[250]
     before, before_means = rows[WINDOW_ENDS_NS[-2]]
+    print(f"freq_50ns_mhz = {first * 1e3:.3f}")
     print(f"freq_250ns_mhz = {early * 1e3:.3f}")
     print(f"freq_settled_mhz = {settled * 1e3:.3f}")
+    print(f"shift_50ns_mhz = {(first - settled) * 1e3:.3f}")
     print(f"shift_mhz = {(early - settled) * 1e3:.3f}")
     print(f"bias_shift_250ns_mv = {max(abs(early_means[name] - last_means[name]) for name in BIAS_NODES) * 1e3:.3f}")
     print(f"bias_change_last_500ns_mv = {max(abs(before_means[name] - last_means[name]) for name in BIAS_NODES) * 1e3:.3f}")

@@ -43,7 +43,9 @@ class Frame:
     cap_high: float = 1.13
 
     # bank, varactor, buffer and wiring loss as a share of the inductor's, and the resonance,
-    # both from the negr bench at the sizing case, on the schematic: the pair is sized before it is drawn
+    # both from the negr bench at the sizing case. The first pair was sized on the schematic's split,
+    # before it was drawn; with the core drawn, the split is the extracted core's, whose resonance and
+    # wiring loss the pair must meet.
     other_loss: float = 0.20
     resonance: float = 0.0
     design_ratio: float = 3.0
@@ -276,7 +278,7 @@ def report(frame, tables, chosen, options):
         f"  L_diff {frame.inductance_diff * 1e9:.2f} nH, L_half {l_half * 1e9:.3f} nH, "
         f"Q {frame.quality:g} at {frame.quality_frequency / 1e9:.2f} GHz (series R {2 * math.pi * frame.quality_frequency * l_half / frame.quality:.3f} ohm a half)",
         f"  sizing case {SIZING_CORNER}, code {frame.sizing_code}, vtune 1.5 V, resonance {frame.resonance / 1e9:.3f} GHz;"
-        f" other losses {frame.other_loss * 100:.1f}% of the inductor's, both from the negr bench on the schematic",
+        f" other losses {frame.other_loss * 100:.1f}% of the inductor's, both from the negr bench on the extracted core",
         f"  design ratio {frame.design_ratio:g} (limit {frame.limit_ratio:g}); R_G term under {frame.gate_term_share * 100:.0f}% of gm;"
         f" gm*R_G at most {frame.noise_bound:g} at {REFERENCE_CORNER}",
         "",
@@ -366,8 +368,8 @@ NEGR_LINE = re.compile(r"^negr \S+ code=(\d+) vtune=([\d.]+): (.*)$")
 
 def negr_split(corner=SIZING_CORNER, code=15, vtune=1.5):
     """Resonance, other-loss share and gm ratio of the whole macro at the sizing case, from the negr bench
-    on the schematic."""
-    done = subprocess.run(["signoff", "sim", "signoff/vco.toml", "negr", "--corner", corner, "--schematic",
+    on the extracted core."""
+    done = subprocess.run(["signoff", "sim", "signoff/vco.toml", "negr", "--corner", corner,
                            "--out", str(kit.ROOT / "build" / "sizing" / "negr")], cwd=kit.ROOT,
                           capture_output=True, text=True)
     for line in done.stdout.splitlines():
@@ -404,7 +406,7 @@ def main(argv=None):
         f"  W {width:g} um, L {length:g} um, nf {fingers}, finger width {width / fingers:.2f} um",
         f"  gm*R_G {check_gate_noise(drawn['reference']['gm'], gate_resistance(frame.poly_sheet, width / fingers, length, fingers), frame.noise_bound):.3f}"
         f" at {REFERENCE_CORNER}",
-        f"  start-up ratio {drawn['ratio']:.3f} from the tables, {measured_ratio:.3f} from the negr bench on the schematic",
+        f"  start-up ratio {drawn['ratio']:.3f} from the tables, {measured_ratio:.3f} from the negr bench on the extracted core",
         "  The pair is drawn wider than the smallest width for the design ratio, because extraction",
         "  adds tank capacitance and wiring loss that lower the ratio.",
         "",
