@@ -60,7 +60,7 @@ eased to close a finding.
      - CI over its time
      - Frequency runs start enabled from the operating point with a kick near the final amplitude, last
        25 ns and share one ngspice session a bench.
-     - The CI wall time and the osc simulation rate recorded in the README.
+     - The CI wall time and the osc simulation rate recorded in the overview pullrange-vco.
    * - 7
      - At ff_cold, code 15, a bank switch whose source sits at vss ripples about 13 mV, which lifts |Vgd|
        to about 1.99 V. Floating the on switch at the off level instead halves its gate drive at ss_hot.
@@ -108,3 +108,111 @@ eased to close a finding.
      - The trim bench runs the first tester point again in its second ngspice session, after the code has
        been picked, and fails unless the frequency is identical.
      - tests/test_mismatch_reset.py, and tuning_coverage_mismatch through the trim bench's repeat check.
+
+Review of the first landing
+---------------------------
+
+The circuit that first met every transistor row on the schematic was reviewed again for what the
+tables could not show. Each finding is listed under its title, with the fix taken and the test or run
+that covers it. Figures marked extracted come from the four core blocks drawn by layout/ and extracted
+by Magic, the others from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Title
+     - Failing case
+     - Fix
+     - Covered by
+   * - gate-resistance noise
+     - The pair's 12 fingers of 20.1 um put 44.9 ohm of gate resistance behind a gm of 30.7 mS at tt, so
+       gm*R_G was 1.4 and the gate resistance's thermal noise reached the drain at 1.4 times the channel's
+       own.
+     - 48 fingers of 6.7 um a device, each gate contacted at both ends: R_G is 6.0 ohm typical and
+       gm*R_G 0.19 at tt. The sizing bounds gm*R_G at 0.2 and prints it for the pair as written.
+     - tests/test_sizing.py, which refuses the first pair and passes the drawn one, and vco/sizing.txt
+       (make sizing).
+   * - start-up margin before extraction
+     - negative_conductance read 2.71 at ss_hot, code 15, 1.5 V while the sizing script read 3.00 there,
+       because the script assumed other losses of 20% of the inductor's and took gm from tables swept
+       with the source on the substrate.
+     - The sizing takes the resonance and the bank, varactor, buffer and wiring losses from negr at the
+       sizing case (16.4% of the inductor's on the schematic before the pair was drawn, 19.2% on the
+       extracted core now), and the tables are swept at a source-to-bulk voltage of 0.5 V. The pair was
+       widened to 321.6 um at 0.15 um on the 4.5 mA tail that the plan allows: negr read 3.22 on the
+       schematic before the pair was drawn, and reads 3.19 extracted in the whole run of this revision.
+     - negative_conductance at every corner, and the sizing report's own comparison of the tables with
+       negr.
+   * - inductor Q over temperature
+     - The tank's series resistors are ideal, so Q stays 10 from -40 to 125 C, while a top-metal spiral
+       with tc1 of 3.5e-3/K loses a quarter of its Q at 125 C.
+     - The inductor is outside the macro, so the overview pullrange-vco states the Q that it needs, in
+       its section What the macro needs from its inductor: negr at ss_hot holds 2.5 down to Q 7.5 at
+       2.44 GHz and 125 C on the extracted core, which is Q 10.1 at 27 C for such a spiral.
+     - make inductor-q (vco/inductor.py), outside CI.
+   * - tuning-port noise
+     - A 20 kohm series feed on vtune gave 12.9 nV/rtHz at the tune node at 1 MHz, and the undecoupled
+       gate-bias divider 25.4 nV/rtHz at its node.
+     - The series feed of vtune and both gate feeds are 2 kohm of res_high_po, and the gate-bias
+       divider is decoupled by two MIMs of 31 x 31 um. At 1 MHz and tt the tune node now reads 6.8,
+       a varactor gate 7.2, the gate difference 9.7 and the gate bias 6.3 nV/rtHz (extracted), against
+       12.9, 9.9, 13.6 and 25.4 nV/rtHz before (schematic).
+     - make noise (tb/noise.spice), outside CI.
+   * - varactor bias settling
+     - Once the tank swings, the varactors draw a gate current of about 0.3 uA a side, which flows from
+       the gate-bias divider out through vtune, so the gate bias sinks by up to 30 mV with about 1 us.
+       In the steep part of the C-V, function_typical read at 250 ns lies 14.1 MHz above the settled
+       frequency at tt, and a 50 ns reading, which stands for the 25 ns frequency runs, up to 22.1 MHz.
+     - The divider stays: sixteen times its current would settle it within 250 ns, but takes the
+       supply current at tt past the plan's 6.3 mA. The overview pullrange-vco gives, in its section Settling of the varactor bias, from 4 us runs with the core
+       extracted at each locked corner, how far each CI figure lies from the settled one:
+       function_typical settles at 2.441 GHz at tt, inside the band; the band edges at 0.3 and 1.5 V,
+       on which the trim and the coverage rows rest, lie within 0.6 MHz of settled; the drift bench's
+       125 C reading at ss lies 14.4 MHz high. Over the last 500 ns of every run the gate, gate-bias and
+       tune means move by less than 1 mV (0.83 mV at most).
+     - make settle (tb/settle.spice and vco/settle.py), outside CI.
+   * - trim guard from crossings
+     - At ff with res and cap high, 1.98 V and -40 C, the picked code's upper edge fell 17.1 MHz from the
+       tester reading, against an upper guard of 16 MHz taken from the locked corners only.
+     - make guards runs the trim bench at the four locked corners, the four process and passive
+       crossings and the eight samples, and each guard of vco/trim.py is the worst drift there plus
+       4 MHz, with a comment that names where it comes from. On the extracted core the lower edge rises
+       by up to 70.5 MHz (ss with res and cap high, to 1.98 V and -40 C) and the upper edge falls by up
+       to 15.0 MHz (tt, sample 8, to 1.62 V and 125 C), so the guards are 74 and 19 MHz.
+     - tests/test_trim.py, which holds a die whose edge reads just inside each guard and checks that the
+       guards exceed the characterised drift; tuning_coverage and tuning_coverage_mismatch.
+   * - bench and code hygiene
+     - osc saved every node; idd_ma added the reference current twice; the kick was sized on a tank
+       capacitance 20% low at code 15; vco/measure.py held three jobs; the block benches ran through a
+       corner header of the project's own.
+     - osc saves the tank, buffer, enable and supply current in osc.raw, and every node once for
+       oxide_v, which vco/measure.py deletes after reading it; idd_ma counts the reference once; the
+       kick is sized from the code and vtune of the run (tb/drive.spice); vco/raw.py reads, vco/netlist.py
+       flattens and vco/measure.py measures; each block bench is the row of its own analog configuration
+       in signoff/, run by signoff.
+     - tests/test_measure.py, and the four block configurations' sign-off runs.
+   * - crossings
+     - The locked corners leave out slow and cold, fast and hot at low supply, and passives set
+       against the transistors. At ff with res and cap high, 1.98 V and -40 C the trim's upper guard of
+       16 MHz was short by 1.1 MHz, and at the crossings at 1.98 V the enable inverter read 1.982 V and
+       the varactors up to 1.996 V of oxide stress.
+     - The trim guards are taken from the crossings too (see trim guard from crossings), and en and
+       en_b are decoupled by 0.1 pF each, so the enable inverter reads 1.980 V there. Two misses are
+       kept, with their reasons, in the record Crossings and in signoff/pending: the varactors' oxide
+       at code 0 and 0.3 V with 1.98 V on a slow or typical die (1.996 V and 1.984 V), and the varactor
+       block's own Q row at tt, 1.98 V, -40 C (287.7 against 290). Every other row is met at all six.
+     - make crossings, outside CI, written up by corner and bench in the record Crossings.
+   * - coverage margin after extraction
+     - With the four blocks drawn, the bands at tt fell by about 220 MHz and each code's span between
+       0.3 and 1.5 V shrank from 152 to 208 MHz to 117 to 149 MHz, too little for 80 MHz of band and
+       the 70 MHz of lower-edge drift that the extracted core shows.
+     - Six coupling MIMs of 16 um a side instead of four, and two fixed MIMs instead of fourteen,
+       re-centred code 7 at 1.2 V on the extracted core, and the trim guards were taken again from it.
+       In the whole run of this revision (``signoff run signoff/vco.toml``, extracted),
+       tuning_coverage reads 22.7 MHz at worst (ff_cold), tuning_coverage_mismatch 17.2 MHz (tt,
+       sample 8), band_overlap 88.5% and negative_conductance 3.19. The aim of 20 MHz holds at every
+       corner and at seven of the eight samples. At sample 8 the lower edge of code 10 limits it, and
+       the next code lies 22 MHz higher, inside the lower guard, so the aim is missed there by 2.8 MHz
+       while the limit of 0 is met.
+     - tuning_coverage, tuning_coverage_mismatch and band_overlap with the four blocks extracted.

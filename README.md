@@ -10,60 +10,159 @@ band trim the macro covers 2.40 to 2.48 GHz over 1.62 to 1.98 V and -40 to 125 C
 ```
                     vdd (tank centre tap)
                          |
-             +-------- vco_tank --------+            lumped, 2.5 nH differential, Q = 10
+             +-------- vco_tank --------+            outside the macro: 2.5 nH differential, Q 10 in the benches
              |                          |
-   tankp ----+---- vco_bank ------------+---- tankn   b3..b0, MIM + nfet switch units
-             +---- vco_varactor --------+             vtune, MIM-coupled pfet_01v8
+   tankp ----+---- vco_bank ------------+---- tankn   b3..b0, 83 fF MIM units on 18 um nfet switches
+             +---- vco_varactor --------+             vtune through 2 kohm; six 16 um coupling MIMs a side,
+             |                          |             2760 um of pfet_01v8 a side, gates at 2vdd/9 through 2 kohm
              +---- vco_buffer ----------+ --> outp, outn --> divider input
              |                          |
            R_G1 (to gate of M2)       R_G2 (to gate of M1)
              |                          |
-             +------ vco_pair ----------+             nfet_01v8, 2 x 241 um, 12 fingers
-                         | tail
-                     vco_tail <-- iref (100 uA), en;  nbias --> vco_buffer sinks
+             +------ vco_pair ----------+             nfet_01v8, 2 x 321.6 um, 48 fingers of 6.7 um,
+                         | tail                       both gate ends contacted
+                     vco_tail <-- iref (100 uA), en;  4.5 mA cascode mirror; nbias --> buffer sinks
                          |
                         vss
 ```
 
+The pair, tail, bank and varactors are drawn by the scripts in layout/ and extracted by Magic; the
+buffer is not drawn yet, and the inductor lies outside the macro.
+
 ## Results
 
-Every figure below comes from the schematic (the SPICE subcircuits in spice/, with estimated wire
-loads and the gate-resistance resistors of vco_top), in the whole run `signoff run signoff/vco.toml`
-of this revision, over the corners tt, ss_hot, ss_cold and ff_cold and eight fixed-seed mismatch
-samples at tt. The core is not drawn yet, so no figure comes from an extracted layout.
+Each row's worst figure over the locked corners (tt; ss at 1.62 V and 125 C; ss at 1.62 V and -40 C; ff
+at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from two runs of this revision
+on 2026-12-25:
 
-| Row | Limit | Worst | Where |
+- Extracted: `signoff run signoff/vco.toml`, the whole sign-off, with the pair, tail, bank and varactors
+  drawn and extracted by Magic (capacitance, with the tank wiring's resistance in vco_top) and the
+  buffer from its schematic. It ends SIGNOFF OPEN, with only model_agreement open.
+- Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift --schematic`, the same benches on
+  the SPICE subcircuits in spice/, which hold none of the drawn blocks' wiring.
+
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| function_typical, code 7 at 1.2 V | 2.40 to 2.48 GHz | 2.425 GHz | tt |
-| tuning_coverage, margin after trim | at least 0 MHz | 13.4 MHz | ff_cold |
-| tuning_coverage_mismatch | at least 0 MHz | 12.5 MHz | tt, sample 1 |
-| band_overlap | at least 20% | 87.4% | ff_cold |
-| negative_conductance | at least 2.5 | 2.71 | ss_hot, code 15, 1.5 V |
-| startup_time | at most 200 ns | 16.2 ns | ss_hot, code 15, 1.5 V |
-| buffer_swing | at least 0.3 V | 1.06 V | ss_hot, code 15, 1.5 V |
-| function_mismatch, buffer swing | at least 0.3 V | 1.62 V | tt, sample 4 |
-| supply_current | at most 10 mA | 6.37 mA | tt, code 15, 1.5 V |
-| oxide_voltage | at most 1.98 V | 1.980 V | ff_cold, enable inverter at the 1.98 V supply |
-| tank_wiring_loss, own row | at least 1% | 2.68% | ff_cold, code 0, 0.3 V |
-| model_agreement | at most 2% | not measured | the model is not built yet |
-| phase_noise (stretch) | at most -110 dBc/Hz | not measured | the model is not built yet |
-| temperature_drift (stretch) | at most 1.5% | 2.74%, missed | ss_hot |
+| function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.654 GHz, missed | 2.455 GHz |
+| tuning_coverage, margin after trim | at least 0 MHz | no code covers the band at ff_cold, missed; 19.7 MHz at tt | 22.7 MHz, ff_cold |
+| tuning_coverage_mismatch | at least 0 MHz | 18.2 MHz, sample 4 | 17.2 MHz, sample 8 |
+| band_overlap | at least 20% | 89.4%, ff_cold | 88.5%, ff_cold |
+| negative_conductance | at least 2.5 | 3.53, ss_hot, code 15, 1.5 V | 3.19, ss_hot, code 15, 1.5 V |
+| startup_time | at most 200 ns | 14.5 ns, ss_hot, code 15, 1.5 V | 15.1 ns, ss_hot, code 15, 1.5 V |
+| buffer_swing | at least 0.3 V | 1.28 V, ss_hot, code 15, 1.5 V | 1.25 V, ss_hot, code 15, 1.5 V |
+| function_mismatch, buffer swing | at least 0.3 V | 1.90 V, sample 4 | 1.79 V, sample 8 |
+| supply_current, tt | at most 10 mA | 6.27 mA, code 15, 1.5 V | 6.27 mA, code 15, 1.5 V |
+| oxide_voltage | at most 1.98 V | 2.013 V, missed, ff_cold, code 0, 0.3 V, varactor | 1.980 V, ff_cold, enable inverter at the supply |
+| tank_wiring_loss, own row | at least 1% | 3.79%, ff_cold, code 0, 0.3 V | 3.69%, ff_cold, code 0, 0.3 V |
+| model_agreement | at most 2% | not measured | not measured: the model is not built yet |
+| phase_noise (stretch) | at most -110 dBc/Hz | not measured | not measured: the model is not built yet |
+| temperature_drift (stretch) | at most 1.5% | 3.57%, missed, ss_hot | 2.86%, missed, ss_hot and ss_cold |
 
-The open items are listed in signoff/pending, which CI prints. The row tank_wiring_loss is the
-project's own. It holds the bank and varactor wiring resistance of vco_top in the tank loss that
-negative_conductance divides by.
+The circuit is centred on its extracted core. The drawn blocks add about 300 fF a side of wiring and
+gate capacitance that the schematic lacks, so on the schematic every band lies about 200 MHz higher,
+and the varactor gates, with less fixed capacitance beside them, swing further; the schematic column
+misses function_typical, tuning_coverage at ff_cold and oxide_voltage for that reason alone. The
+extracted column is the sign-off.
+
+The trim's aim of 20 MHz of coverage margin after extraction holds at every corner and at seven of the
+eight samples. At sample 8 the lower edge of code 10 limits it to 17.2 MHz, and the next code lies
+22 MHz higher, inside the lower guard. The limit is 0 MHz.
+
+The list signoff/pending, which CI prints, holds what is still open: model_agreement, the model's
+planted fault and the two stretch rows, and two misses at crossings outside the locked corners, which
+the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V and 125 C (code 0,
+0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V and -40 C. The row
+tank_wiring_loss is the project's own. It holds the bank and varactor wiring resistance of vco_top in
+the tank loss that negative_conductance divides by.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves above come from the schematic at tt (27 C, 1.8 V), from `make plots`, which runs the
-frequency-run deck at 13 tuning voltages for five codes. The steep part of the inversion-mode varactor's
-C-V lies between 1.0 and 1.4 V, where Kvco reaches about -420 MHz/V on code 0.
+The tuning curves above come from the extracted core at tt (27 C, 1.8 V), from `make plots`, which runs
+the frequency-run deck at 13 tuning voltages for five codes, each read by 25 ns from a kick near the
+final swing. The steep part of the inversion-mode varactor's C-V lies between 1.0 and 1.4 V. There
+|Kvco| reaches 595 MHz/V on code 0, 465 on code 7 and 399 on code 15, between 1.2 and 1.3 V, above the
+plan's budget of 450 MHz/V on codes 0 to 7; the specification sets no limit on it, and signoff/pending
+keeps it open. Between 1.0 and 1.4 V these early readings also lie up to 22 MHz above the settled
+frequency (see the settling below), so the steepest slope is read with that much error.
 
-At tt, code 7 and 1.2 V, the osc bench of the same run gives 2.425 GHz, 1.59 V differential
-peak-to-peak at the buffer and 6.37 mA with the reference current. The osc bench simulates at
-0.083 s per simulated ns (20.8 s for its 250 ns transient, one ngspice thread, tt, code 7, 1.2 V). The
-whole CI, `bash .ci/run` on a clean clone, took 4 min 51 s on this machine's 8 cores (34 min of CPU
-time), inside the 30 minutes that it aims at.
+The osc bench simulates the extracted core at 0.29 s per simulated ns (73 s of one ngspice thread for
+its 250 ns transient at tt, code 7, 1.2 V). The whole CI, `bash .ci/run` on a clean clone, took
+CI_WALL on this machine's 8 cores, against the 30 minutes that it aims at.
+
+## Layout
+
+Each core block is drawn by a short gdstk script in layout/ (`make gds`), on the kit's layers by their
+GDS numbers, and signed off on its own by its configuration in signoff/: DRC in Magic and KLayout, LVS
+in Netgen, extraction, and one row of its block bench. Each ends SIGNOFF PASS in the run named below.
+The pictures come from `make pictures`, which draws them from the built GDS.
+
+| Block | Size | Matching |
+|---|---|---|
+| vco_pair | 27.4 x 26.7 um | ABBA fingers with end dummies, both gate ends contacted, mirrored drain and cross-coupling wires |
+| vco_tail | 81.4 x 41.8 um | reference among the mirror's units, with dummies |
+| vco_bank | 210.4 x 68.7 um | halves mirrored about the switch row, each bit made of LSB units |
+| vco_varactor | 137.8 x 128.1 um | both sides interleaved in one n-well, mirrored coupling MIMs |
+
+![vco_pair](doc/layout_vco_pair.png)
+![vco_tail](doc/layout_vco_tail.png)
+![vco_bank](doc/layout_vco_bank.png)
+![vco_varactor](doc/layout_vco_varactor.png)
+
+## What the macro needs from its inductor
+
+The inductor is outside the macro. `make inductor-q` runs negr at ss_hot with the tank's Q swept from
+6 to 10, with the four core blocks extracted: negative_conductance holds its 2.5 down to a Q of 7.5 at
+2.44 GHz, where it reads 2.50 (2.51 at 7.55). The inductor must therefore hold a differential Q of at
+least 7.5 at 2.44 GHz and 125 C, which is at most 2.55 ohm of series resistance a half of 1.25 nH. A
+top-metal spiral whose resistance rises with a tc1 of 3.5e-3/K then needs a Q of at least 10.1 at 27 C.
+At the Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.20.
+
+## Settling of the varactor bias
+
+The osc bench reads its frequency over the last 20 cycles before 250 ns from enable, and the frequency
+runs of the trim, bands and drift benches read theirs by 25 ns from a kick near the final swing. Once
+the tank swings, the varactors draw a gate current, about 0.3 uA a side at tt, code 7 and 1.2 V, from
+the gate-bias divider through the gate feeds and out through vtune. Through the divider's 62 kohm the
+gate bias then sinks by up to 30 mV with a time constant near 1 us, and in the steep part of the C-V
+the frequency follows. `make settle` runs the macro for 4 us from enable with the core extracted, and
+reads the frequency and the gate, gate-bias and tune means over 20 cycles before each time. The 50 ns
+window, the first with a settled swing, stands for the frequency runs.
+
+| Case, code 7 | Settled, at 4 us | 250 ns from settled | 50 ns from settled | Bias change over the last 500 ns |
+|---|---|---|---|---|
+| tt, 1.2 V | 2440.7 MHz | +14.1 MHz | +22.1 MHz | 0.55 mV |
+| ss_hot, 1.2 V | 2317.6 MHz | +3.1 MHz | +4.6 MHz | 0.28 mV |
+| ss_cold, 1.2 V | 2430.3 MHz | +9.7 MHz | +16.3 MHz | 0.34 mV |
+| ff_cold, 1.2 V | 2569.6 MHz | +4.4 MHz | +8.9 MHz | 0.20 mV |
+| tt, 0.9 V | 2548.1 MHz | +1.4 MHz | +2.5 MHz | 0.11 mV |
+| ss_hot, 0.9 V | 2423.4 MHz | +9.6 MHz | +14.4 MHz | 0.83 mV |
+| ss_cold, 0.9 V | 2509.6 MHz | +0.2 MHz | +0.1 MHz | 0.13 mV |
+| ff_cold, 0.9 V | 2626.5 MHz | 0.0 MHz | -0.3 MHz | 0.00 mV |
+| tt, 0.3 V | 2577.0 MHz | +0.1 MHz | -0.3 MHz | 0.06 mV |
+| tt, 1.5 V | 2351.6 MHz | +0.6 MHz | +0.6 MHz | 0.07 mV |
+
+Over the last 500 ns of every run the gate, gate-bias and tune means move by less than 1 mV, so the
+settled column is read on a settled bias. What this means for the figures of CI:
+
+- function_typical reads 2.455 GHz at 250 ns and settles at 2.441 GHz at tt, still inside 2.40 to
+  2.48 GHz.
+- The trim, tuning_coverage and band_overlap rest on the band edges at 0.3 and 1.5 V, where the C-V is
+  flat and the bias moves by 2.5 mV at most: their early readings lie within 0.6 MHz of settled at tt.
+- The drift bench reads code 7 at 0.9 V. At ss its 125 C reading lies 14.4 MHz above settled while its
+  -40 C reading is settled, so the settled drift at ss is about 0.6 points of percent larger than the
+  2.86% that CI gives; temperature_drift is a stretch row, missed either way.
+
+The settling comes from the divider's impedance. Sixteen times its current would bring the time
+constant to about 60 ns, but the 80 uA would take the supply current at tt past the plan's 6.3 mA, and
+its 3.9 kohm would put the gate bias's pole above 1 MHz, for about 8 nV/rtHz there against 6.3 now (an
+estimate from the divider's R and C). The circuit keeps its divider, and the distances above stand.
+
+## Noise at the tuning port
+
+`make noise` runs .noise at tt on the extracted core. At 1 MHz the tune node reads 6.8 nV/rtHz, a
+varactor gate 7.2, the difference of the two gates 9.7 and the gate bias 6.3 nV/rtHz. Before the tuning
+feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schematic read 12.9, 9.9,
+13.6 and 25.4 nV/rtHz there.
 
 ## Using the macro
 
@@ -71,43 +170,66 @@ time), inside the 30 minutes that it aims at.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | tank centre tap, varactor n-well, follower drains |
 | vss | ground | 0 V | |
-| en | input | CMOS | 1 turns on the tail and the buffer sinks |
+| en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
 | iref | input | 100 uA sunk | reference current from the chip's bias |
-| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency |
+| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 2 kohm and 2.1 pF inside; sources the varactors' gate current, about 0.7 uA at tt, code 7 and 1.2 V |
 | b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 
 Trim the band once on the tester. Count the output divided by 16 in a 1 ms gate for every code at
 0.3 and 1.5 V, at 27 C and 1.8 V, and pass the counts to `python3 -m vco.trim COUNTS`. It prints the code
-whose worse edge margin is largest after a guard band for each edge (55 MHz at the lower edge, 16 MHz
-at the upper), taken from the supply and temperature drift that the trim bench measures.
+whose worse edge margin is largest after a guard band for each edge: 74 MHz at the lower edge and
+19 MHz at the upper. `make guards` gives them: the trim bench at the four locked corners, the four
+process and passive crossings and the eight mismatch samples, with the four core blocks extracted,
+found the lower edge rising by up to 70.5 MHz (ss with resistors and capacitors high, to 1.98 V and
+-40 C) and the upper edge falling by up to 15.0 MHz (tt, sample 8, to 1.62 V and 125 C), and each guard
+adds 4 MHz.
 
 ## Running it
 
-You need ngspice, make, Python 3 and the SKY130 kit under PDK_ROOT. The project also needs `signoff`,
-its sign-off tool, which runs every bench at every corner and judges the rows of the specification.
-Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
-the pending list.
-
-On a fresh machine, two commands do all the set-up. The first runs the oscillator at typical and
-prints its frequency, swing and current. The second runs the tests, the whole sign-off and prints the
+You need ngspice, Magic, Netgen, KLayout, make, Python 3 and the SKY130 kit under PDK_ROOT. The project
+also needs `signoff`, its sign-off tool, which draws nothing itself but runs DRC, LVS and extraction on
+the drawn cells and every bench at every corner, and judges the rows of the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list.
+
+On a fresh machine, two commands do all the set-up. The first draws and extracts the core, runs the
+oscillator at typical and prints its frequency, swing and current. The second runs the tests, the
+whole sign-off of the macro and of each drawn block, and prints the pending list.
 
 ```
 make osc
 make check
 ```
 
-Other targets: `make sizing` sweeps the gm/ID tables and writes vco/sizing.txt, `make blocks` runs the
-block benches in tb/block, and `make negr`, `trim`, `bands` or `drift` run one bench at `CORNER=tt`.
+CI (`bash .ci/run`) installs what it uses and calls `make check`.
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make gds`, `make extract` | draw the core into build/gds; extract it with Magic and merge identical fingers into build/merged |
+| `make pictures` | the layout pictures in doc/ |
+| `make sizing` | the gm/ID tables and vco/sizing.txt |
+| `make blocks` | the block benches in tb/block at `CORNER=tt` |
+| `make negr`, `trim`, `bands`, `drift` | one bench at `CORNER=tt` |
+| `make plots` | the tuning curves in doc/ |
+| `make crossings` | the block benches, osc, negr, trim and bands at six crossings of the ranges (record Crossings) |
+| `make guards` | the trim guards' drift over corners, crossings and samples |
+| `make inductor-q` | the least inductor Q for start-up at ss_hot |
+| `make noise` | tuning-port and gate noise at tt |
+| `make settle` | 4 us runs from enable, against the CI figures |
+
+The targets from crossings on run outside CI.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block, and vco_top, the level above them |
-| tb/ | osc, negr and the frequency-run deck; tb/block holds block benches, tb/load the divider input |
-| vco/ | sizing, measurements, trim and the frequency runs |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the gdstk scripts of the drawn blocks, the merge of extracted fingers and the pictures |
+| tb/ | osc, negr, the frequency-run deck, noise and settle; tb/block holds block benches, tb/load the divider input |
+| vco/ | sizing, measurements, trim, guards and the frequency runs |
+| signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases and planted faults in tests/faults |
-| doc/ | the design review table and the design failures met on the way |
+| doc/ | the design review table, the record of the crossings, the design failures, curves and layout pictures |
