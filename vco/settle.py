@@ -41,7 +41,7 @@ def main(arguments):
         print(f"* to {end:4d} ns  {frequency * 1e3:9.3f} MHz  " + "  ".join(f"{name} {value * 1e3:7.2f} mV" for name, value in means.items()))
 
     # distance of the osc window from the settled one, and the settling of the last 500 ns
-    # The frequency runs of the trim and bands benches kick the tank to its full swing and read it
+    # The frequency runs of the trim, bands and drift benches kick the tank to its full swing and read it
     # by 25 ns, so the 50 ns window, the first with a settled swing here, stands for them.
     settled, last_means = rows[WINDOW_ENDS_NS[-1]]
     first, _ = rows[50]

@@ -69,8 +69,8 @@ eight samples. At sample 8 the lower edge of code 10 limits it to 17.2 MHz, and 
 22 MHz higher, inside the lower guard. The limit is 0 MHz.
 
 The list signoff/pending, which CI prints, holds what is still open: model_agreement, the model's
-planted fault and the two stretch rows, and two misses at crossings outside the locked corners, which
-the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V and 125 C (code 0,
+planted fault, the two stretch rows, the plan's Kvco budget (below), and two misses at crossings
+outside the locked corners, which the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V and 125 C (code 0,
 0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V and -40 C. The row
 tank_wiring_loss is the project's own. It holds the bank and varactor wiring resistance of vco_top in
 the tank loss that negative_conductance divides by.
@@ -93,7 +93,8 @@ CI_WALL on this machine's 8 cores, against the 30 minutes that it aims at.
 
 Each core block is drawn by a short gdstk script in layout/ (`make gds`), on the kit's layers by their
 GDS numbers, and signed off on its own by its configuration in signoff/: DRC in Magic and KLayout, LVS
-in Netgen, extraction, and one row of its block bench. Each ends SIGNOFF PASS in the run named below.
+in Netgen, extraction, and one row of its block bench. Each ends SIGNOFF PASS in `signoff run
+signoff/CELL.toml` of this revision, run on its own and again in CI.
 The pictures come from `make pictures`, which draws them from the built GDS.
 
 | Block | Size | Matching |
@@ -115,7 +116,7 @@ The inductor is outside the macro. `make inductor-q` runs negr at ss_hot with th
 2.44 GHz, where it reads 2.50 (2.51 at 7.55). The inductor must therefore hold a differential Q of at
 least 7.5 at 2.44 GHz and 125 C, which is at most 2.55 ohm of series resistance a half of 1.25 nH. A
 top-metal spiral whose resistance rises with a tc1 of 3.5e-3/K then needs a Q of at least 10.1 at 27 C.
-At the Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.20.
+At the Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.19.
 
 ## Settling of the varactor bias
 
@@ -149,8 +150,8 @@ settled column is read on a settled bias. What this means for the figures of CI:
 - The trim, tuning_coverage and band_overlap rest on the band edges at 0.3 and 1.5 V, where the C-V is
   flat and the bias moves by 2.5 mV at most: their early readings lie within 0.6 MHz of settled at tt.
 - The drift bench reads code 7 at 0.9 V. At ss its 125 C reading lies 14.4 MHz above settled while its
-  -40 C reading is settled, so the settled drift at ss is about 0.6 points of percent larger than the
-  2.86% that CI gives; temperature_drift is a stretch row, missed either way.
+  -40 C reading is settled, so the settled drift at ss is about 0.6 percentage points larger than
+  the 2.86% that CI gives; temperature_drift is a stretch row, missed either way.
 
 The settling comes from the divider's impedance. Sixteen times its current would bring the time
 constant to about 60 ns, but the 80 uA would take the supply current at tt past the plan's 6.3 mA, and
@@ -183,13 +184,15 @@ whose worse edge margin is largest after a guard band for each edge: 74 MHz at t
 process and passive crossings and the eight mismatch samples, with the four core blocks extracted,
 found the lower edge rising by up to 70.5 MHz (ss with resistors and capacitors high, to 1.98 V and
 -40 C) and the upper edge falling by up to 15.0 MHz (tt, sample 8, to 1.62 V and 125 C), and each guard
-adds 4 MHz.
+adds 4 MHz. With these guards the trim picks some codes differently, and in the whole run and the
+crossings of this revision the lower edge rises by 70.4 MHz at most and the upper edge falls by 14.4 MHz
+at most.
 
 ## Running it
 
 You need ngspice, Magic, Netgen, KLayout, make, Python 3 and the SKY130 kit under PDK_ROOT. The project
-also needs `signoff`, its sign-off tool, which draws nothing itself but runs DRC, LVS and extraction on
-the drawn cells and every bench at every corner, and judges the rows of the specification. Only a run
+also needs `signoff`, its sign-off tool, which runs DRC, LVS and extraction on the drawn cells, runs
+every bench at every corner, and judges the rows of the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list.
 
@@ -220,7 +223,8 @@ Other targets:
 | `make noise` | tuning-port and gate noise at tt |
 | `make settle` | 4 us runs from enable, against the CI figures |
 
-The targets from crossings on run outside CI.
+Of these, only gds and extract run in CI; the records from crossings on are configured in
+tb/records.toml, on the netlists that signoff/vco.toml names.
 
 ## Files
 
@@ -228,7 +232,7 @@ The targets from crossings on run outside CI.
 |---|---|
 | spice/ | one subcircuit a block, and vco_top, the level above them |
 | layout/ | the gdstk scripts of the drawn blocks, the merge of extracted fingers and the pictures |
-| tb/ | osc, negr, the frequency-run deck, noise and settle; tb/block holds block benches, tb/load the divider input |
+| tb/ | osc, negr, the frequency-run deck, noise and settle, and records.toml for the runs outside CI; tb/block holds block benches, tb/load the divider input |
 | vco/ | sizing, measurements, trim, guards and the frequency runs |
 | signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases and planted faults in tests/faults |
