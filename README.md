@@ -87,7 +87,8 @@ frequency (see the settling below), so the steepest slope is read with that much
 
 The osc bench simulates the extracted core at 0.29 s per simulated ns (73 s of one ngspice thread for
 its 250 ns transient at tt, code 7, 1.2 V). The whole CI, `bash .ci/run` on a clean clone, took
-CI_WALL on this machine's 8 cores, against the 30 minutes that it aims at.
+21 min 36 s on this machine's 8 cores (132 min of CPU time), against the 30 minutes that it aims at; its
+figures equal those of the table above.
 
 ## Layout
 
