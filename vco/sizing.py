@@ -13,6 +13,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from vco import kit
+from vco.model import (gate_resistance, gate_term, inductor_loss, inductor_quality, minimum_inductance,
+                       net_conductance, tank_frequency)
 from vco.gmid import DRAIN_VOLTAGE, SOURCE_BULK_VOLTAGE, TABLES, diffusion
 
 REPORT = kit.ROOT / "vco" / "sizing.txt"
@@ -59,33 +61,7 @@ class Frame:
     noise_bound: float = 0.2
 
 
-# equations of the start-up and frequency design, one device a side
-
-def gate_resistance(sheet, finger_width, length, fingers, both_ends=True):
-    """R_G = Rsh*Wf/(3*L*Nf), a quarter of it with both gate ends contacted."""
-    one_end = sheet * finger_width / (3 * length * fingers)
-    return one_end / 4 if both_ends else one_end
-
-
-def gate_term(r_g, cgs, cgd, w):
-    """R_G*(Cgs + 2*Cgd)^2 * w^2"""
-    return r_g * (cgs + 2 * cgd) ** 2 * w ** 2
-
-
-def tank_frequency(l_half, cgs, cgd, cdb, cl):
-    """w = 1/sqrt(L_half*(Cgs + 4*Cgd + Cdb + CL)), in rad/s."""
-    return 1 / math.sqrt(l_half * (cgs + 4 * cgd + cdb + cl))
-
-
-def inductor_quality(quality, quality_frequency, w):
-    """Q of the series-R inductor, proportional to frequency."""
-    return quality * w / (2 * math.pi * quality_frequency)
-
-
-def inductor_loss(l_half, quality, w):
-    """1/(Q*L_half*w)"""
-    return 1 / (quality * l_half * w)
-
+# gate-resistance noise bound
 
 def gate_noise_ratio(gm, r_g):
     """gm*R_G, the gate resistance's thermal noise at the drain over the channel's (4kT*R_G*gm^2 against 4kT*gm)."""
@@ -99,28 +75,6 @@ def check_gate_noise(gm, r_g, bound=0.2):
         raise ValueError(f"gm*R_G is {ratio:.3f}, above {bound:g}: the gate resistance adds {ratio * 100:.0f}% "
                          "of the channel's noise; use more, shorter fingers")
     return ratio
-
-
-def net_conductance(gm, gds, r_g, cgs, cgd, w):
-    """gm - 1/ro - R_G*(Cgs + 2*Cgd)^2 * w^2"""
-    return gm - gds - gate_term(r_g, cgs, cgd, w)
-
-
-def minimum_inductance(gm, gds, r_g, cgs, cgd, cx, quality, ratio=1.0, other_loss=0.0):
-    """L_min of a pair for a tank quality, from C_x*(gm - 1/ro)*L - C_x^1.5*sqrt(L)/Q - R_G*(Cgs + 2*Cgd)^2 = 0.
-
-    The tank loss is ratio*(1 + other_loss) times the inductor's, so Q is taken as Q/(ratio*(1 + other_loss)).
-    The root is the closed form of Analysis of the Effects of Elements Parasite on Cross-Coupled
-    Oscillator in Millimeter Wave Band, Section 3-4, with (gm - 1/ro) inside the square root, where
-    the derivation puts it.
-    """
-    q = quality / (ratio * (1 + other_loss))
-    g = gm - gds
-    if g <= 0:
-        raise ValueError("the pair has no net gain, so no inductance can start it")
-    a = cgs + 2 * cgd
-    root = cx ** 1.5 / q + math.sqrt(cx ** 3 / q ** 2 + 4 * r_g * cx * a ** 2 * g)
-    return root ** 2 / (4 * cx ** 2 * g ** 2)
 
 
 # tables
