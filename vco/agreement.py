@@ -26,6 +26,13 @@ NOISE_CORNER = "tt"
 REFERENCE_STEP = 1.02
 
 
+def worst_error(errors_pct):
+    """The largest model error in size, kept with its sign."""
+    if not errors_pct:
+        raise ValueError("no compared points")
+    return max(errors_pct, key=abs)
+
+
 def characterise(session):
     """Every block bench of the model at the session's corner and sample."""
     started = time.perf_counter()
@@ -132,19 +139,30 @@ def main():
 
     slope = model.kvco(curves.frequency, model.TUNING)
     inside = (model.TUNING >= KVCO_RANGE[0] - 1e-9) & (model.TUNING <= KVCO_RANGE[1] + 1e-9)
-    steepest = np.unravel_index(np.argmax(np.abs(slope[:, inside])), slope[:, inside].shape)
+    silent = np.isnan(curves.frequency[:, inside])
+    if silent.any():
+        print(f"model: {silent.sum()} of {silent.size} points from 0.3 to 1.5 V do not oscillate", flush=True)
     start = model.startup(tank)
+    code7 = model.oscillation(tank, [7], [0.9])
+    print(f"gm_ratio = {start.ratio:.4f}")
+    print(f"l_min_nh = {2 * start.l_min * 1e9:.4f}")
+    print(f"amplitude_v = {float(code7.amplitude[0, 0]):.4f}")
+    if not silent.all():
+        steepest = np.unravel_index(np.nanargmax(np.abs(slope[:, inside])), slope[:, inside].shape)
+        print(f"kvco_mhz_per_v = {slope[:, inside][steepest] / 1e6:.2f}")
+        print(f"kvco_code = {steepest[0]}")
+        print(f"kvco_at_v = {model.TUNING[inside][steepest[1]]:.3f}")
 
-    # model at the compared points
-    def at(code, vtune):
-        solution = model.oscillation(tank, [code], [vtune])
-        return float(solution.frequency[0, 0]), float(solution.amplitude[0, 0])
-
-    # transistors at the same points, preset to the model's varactor balance
+    # transistors at the compared points, preset to the model's varactor balance
     print("transistors, preset to the varactor's charge balance", flush=True)
     rows = []
     for code, vtune in (*COMPARED, PRINTED_ONLY):
-        frequency, amplitude = at(code, vtune)
+        solution = model.oscillation(tank, [code], [vtune])
+        frequency, amplitude = float(solution.frequency[0, 0]), float(solution.amplitude[0, 0])
+        if np.isnan(frequency):
+            print(f"  code {code:2d}  vtune {vtune:.1f} V  the model does not oscillate, so no transistor run is preset", flush=True)
+            rows.append((code, vtune, frequency, None, np.nan))
+            continue
         run = transistor_run(session, f"code{code}_{vtune:.1f}", code, vtune, tank.preset(vtune, amplitude))
         error = 100 * (frequency - run.frequency) / run.frequency
         rows.append((code, vtune, frequency, run, error))
@@ -152,19 +170,16 @@ def main():
         print(f"  code {code:2d}  vtune {vtune:.1f} V  model {frequency / 1e6:9.3f} MHz  transistors {run.frequency / 1e6:9.3f} MHz"
               f"  error {error:+6.3f} %  A {amplitude:.3f} V  drift mV/us: {drift}", flush=True)
 
-    compared = [abs(row[4]) for row in rows if (row[0], row[1]) in COMPARED]
-    mean_seconds = np.mean([row[3].seconds for row in rows])
-    ratio = model_seconds / (mean_seconds * model.CODES.size * model.TUNING.size)
-    code7 = model.oscillation(tank, [7], [0.9])
-    print(f"freq_error_pct = {max(compared):.4f}")
-    print(f"freq_error_code7_1v2_pct = {rows[-1][4]:.4f}")
-    print(f"kvco_mhz_per_v = {slope[:, inside][steepest] / 1e6:.2f}")
-    print(f"kvco_code = {steepest[0]}")
-    print(f"kvco_at_v = {model.TUNING[inside][steepest[1]]:.3f}")
-    print(f"amplitude_v = {float(code7.amplitude[0, 0]):.4f}")
-    print(f"gm_ratio = {start.ratio:.4f}")
-    print(f"l_min_nh = {2 * start.l_min * 1e9:.4f}")
-    print(f"model_time_ratio = {ratio:.3g}")
+    # a point that the model leaves silent has no error, so the figure is left unprinted and its row fails
+    compared = [row[4] for row in rows if (row[0], row[1]) in COMPARED]
+    if not np.isnan(compared).any():
+        print(f"freq_error_pct = {abs(worst_error(compared)):.4f}")
+    if not np.isnan(rows[-1][4]):
+        print(f"freq_error_code7_1v2_pct = {rows[-1][4]:.4f}")
+    runs = [row[3].seconds for row in rows if row[3] is not None]
+    if runs:
+        ratio = model_seconds / (np.mean(runs) * model.CODES.size * model.TUNING.size)
+        print(f"model_time_ratio = {ratio:.3g}")
 
     # the Leeson estimate at the typical corner only, where its row is
     if os.environ.get("SIGNOFF_CORNER", NOISE_CORNER) == NOISE_CORNER:

@@ -17,15 +17,15 @@ LOAD = kit.ROOT / "tb" / "load" / "divider_input.spice"
 VARACTOR_SCHEMATIC = kit.ROOT / "spice" / "vco_varactor.spice"
 
 DRIVE_FREQUENCY = 2.44e9
-AMPLITUDES = tuple(np.round(np.arange(0.20, 0.801, 0.05), 3))
+AMPLITUDES = tuple(np.round(np.arange(0.10, 0.801, 0.05), 3))
 VARACTOR_AMPLITUDES = (0.30, 0.45, 0.60, 0.75)
 VARACTOR_TUNING = tuple(np.round(np.arange(0.0, 1.801, 0.1), 3))
 BANK_AMPLITUDES = (0.30, 0.50, 0.70)
 BANK_CODES = (0, 1, 2, 4, 8)
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 4
-GATE_HOLD_CYCLES = 15
-GATE_HOLD_OHM = 200
+HOLD_CYCLES = 30
+HOLD_OHM = 200
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.I | re.M)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -175,6 +175,24 @@ def mean(time, signal, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
     start = time[-1] - cycles / frequency
     grid = np.linspace(start, time[-1], cycles * 256 + 1)
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (time[-1] - start))
+
+
+def settled_mean(time, signal, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
+    """Mean that a geometrically settling signal tends to, from three successive windows of whole cycles
+    at its end (Aitken's extrapolation), or the last window's mean once the windows agree."""
+    period = cycles / frequency
+    end = time[-1]
+    windows = []
+    for start in (end - 3 * period, end - 2 * period, end - period):
+        if start < time[0]:
+            raise ValueError("the run is shorter than three measured windows")
+        grid = np.linspace(start, start + period, cycles * 256 + 1)
+        windows.append(float(np.trapezoid(np.interp(grid, time, signal), grid) / period))
+    first, second, third = windows
+    curvature = first + third - 2 * second
+    if abs(curvature) <= 1e-3 * max(abs(first - second), abs(second - third), 1e-30) or (first - second) * (second - third) <= 0:
+        return third
+    return third - (third - second) ** 2 / curvature
 
 
 def side_admittance(waves, source_p, source_n, amplitude):
@@ -338,18 +356,21 @@ class Varactor:
 
 
 def varactor_lines(session):
-    release = GATE_HOLD_CYCLES / DRIVE_FREQUENCY
+    release = HOLD_CYCLES / DRIVE_FREQUENCY
     return [varactor_probe(session.netlist), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
             ".param amp=0.4 vt=0.9 hold_gbias=0.4 hold_tune=0.9 hold_on=1",
             "Vtune_source vtune_source 0 {vt}", bench_feed_card(),
             *sine_drive("tankp", "tankn", "amp"),
-            "Vhold_gbias gbias 0 {hold_gbias}", "Vhold_tune tune 0 {hold_tune}",
-            # The gates' mean jumps when the swing starts, since their charge is kept and the varactor is
-            # nonlinear, and it would take the 2 kohm feeds 12 ns to restore it. 200 ohm holds it at the
-            # gate bias first, at 0.2% of the swing, and lets go before the measured cycles.
-            "Vhold_gate hold_gate 0 {hold_gbias}", f"Vrelease release 0 dc {{hold_on}} pwl(0 {{hold_on}} {release:.6g} {{hold_on}} {release + 1e-12:.6g} 0)",
-            f"Bgate_p gatep hold_gate i=v(release)*v(gatep, hold_gate)/{GATE_HOLD_OHM:g}",
-            f"Bgate_n gaten hold_gate i=v(release)*v(gaten, hold_gate)/{GATE_HOLD_OHM:g}",
+            "Vhold_gbias gbias 0 {hold_gbias}",
+            # The gates' and the tune node's means jump when the swing starts, since their charge is kept
+            # and the varactor is nonlinear, and their feeds would take 12 ns and about 80 ns to restore
+            # them. 200 ohm holds each at its preset first, at 0.2% of the gate swing and 8% of the tune
+            # node's second-harmonic ripple, and lets go before the measured cycles. Ten time constants of the hold pass before the
+            # devices' mean currents are read, so the charge that the jump left is spent by then.
+            "Vhold_gate hold_gate 0 {hold_gbias}", "Vhold_tune hold_tune 0 {hold_tune}",
+            f"Vrelease release 0 dc {{hold_on}} pwl(0 {{hold_on}} {release:.6g} {{hold_on}} {release + 1e-12:.6g} 0)",
+            *[f"Bhold_{node} {node} hold_{port} i=v(release)*v({node}, hold_{port})/{HOLD_OHM:g}"
+              for node, port in (("gatep", "gate"), ("gaten", "gate"), ("tune", "tune"))],
             "X1 tankp tankn vtune vdd vss gatep gaten gbias tune vco_varactor_probe"]
 
 
@@ -359,25 +380,23 @@ def varactor_feeds(session):
     lines = varactor_lines(session) + [
         ".control", "set num_threads=1",
         "alterparam hold_gbias=0.40", "alterparam hold_tune=0.89", "alterparam vt=0.9", "reset", "op",
-        "let i_gbias_a = i(Vhold_gbias)", "let i_tune_a = i(Vhold_tune)", "let i_vdd_a = i(Vdd)",
-        "print i_gbias_a i_tune_a i_vdd_a",
+        "let i_gbias_a = i(Vhold_gbias)", "let i_tune_a = i(Vhold_tune)", "print i_gbias_a i_tune_a",
         "alterparam hold_gbias=0.41", "reset", "op", "let i_gbias_b = i(Vhold_gbias)", "print i_gbias_b",
         ".endc"]
     figures = simulate(session, "varactor_feeds", lines)
     slope = (printed(figures, "i_gbias_b") - printed(figures, "i_gbias_a")) / 0.01
     r_divider = -1 / slope
     level = 0.40 - printed(figures, "i_gbias_a") / slope
-    # the held tune node sinks what the bench source drives through both feeds
-    r_tune = 0.01 / printed(figures, "i_tune_a")
+    # the held tune node sinks what the bench source drives through both feeds and the hold's own 200 ohm
+    r_tune = 0.01 / printed(figures, "i_tune_a") - HOLD_OHM
     return level, r_divider, r_tune
 
 
 @dataclass(frozen=True)
 class VaractorRun:
     admittance: complex
-    well_current: float
+    gate_current: float
     tune_current: float
-    gate_mean: float
     gate_charge: float = 0.0
     gate_capacitance: float = 0.0
     tune_charge: float = 0.0
@@ -387,22 +406,26 @@ class VaractorRun:
 def varactor_pass(session, name, settings, charges=False):
     """One transient a setting, for the side admittance and the mean currents that the devices draw.
 
-    With charges, also the charge that the holds give the gates and the tune node while the swing
-    builds, and those nodes' capacitance at the operating point, from which a whole-macro run that
-    starts from its operating point is preset.
+    The devices' mean currents are read over the last held cycles, where the holds and the feeds
+    carry them, and the admittance over the cycles after the release. With charges, also the charge
+    that the holds give the gates and the tune node while the swing builds, and those nodes'
+    capacitance at the operating point, from which a whole-macro run that starts from its operating
+    point is preset.
     """
     lines = varactor_lines(session)
     control = [".control", "set num_threads=1", "set filetype=binary"]
-    release = GATE_HOLD_CYCLES / DRIVE_FREQUENCY
-    stop = (GATE_HOLD_CYCLES + 1 + MEASURE_CYCLES) / DRIVE_FREQUENCY
-    saves = "i(Vtankp) i(Vtankn) i(Vdd) i(Vhold_tune) i(Vtune_source) i(Vhold_gate) v(gatep) v(gaten)"
+    release = HOLD_CYCLES / DRIVE_FREQUENCY
+    stop = (HOLD_CYCLES + 1 + MEASURE_CYCLES) / DRIVE_FREQUENCY
+    supplies = {"gate": ("Vhold_gate", "Vhold_gbias"), "tune": ("Vhold_tune", "Vtune_source")}
+    saves = "i(Vtankp) i(Vtankn) i(Vhold_gate) i(Vhold_gbias) i(Vhold_tune) i(Vtune_source)"
     for index, setting in enumerate(settings):
         control += [f"alterparam {key}={value:.6g}" for key, value in setting.items()]
-        control += ["reset", "op", f"let vdd_op{index} = i(Vdd)", f"let tune_op{index} = i(Vhold_tune) + i(Vtune_source)",
-                    f"let gate_op{index} = i(Vhold_gate)", f"print vdd_op{index} tune_op{index} gate_op{index}"]
+        control += ["reset", "op"]
+        for node, (hold, feed) in supplies.items():
+            control += [f"let {node}_op{index} = i({hold}) + i({feed})", f"print {node}_op{index}"]
         if charges:
             # node capacitance at 1 MHz, the tank sides held
-            for node in ("gate", "tune"):
+            for node in supplies:
                 control += ["alter Vtankp acmag=0", "alter Vtankn acmag=0", f"alter Vhold_{node} acmag=1",
                             "ac lin 1 1e6 1e6", f"let y_{node} = -i(Vhold_{node})",
                             f"let {node}_re{index} = real(y_{node})", f"let {node}_im{index} = imag(y_{node})",
@@ -416,25 +439,24 @@ def varactor_pass(session, name, settings, charges=False):
         time = waves.time
         admittance = side_admittance(waves, "Vtankp", "Vtankn", setting["amp"])
 
-        # extra current drawn from the well and from the tune node once the tank swings
-        tune_current = waves.current("Vhold_tune") + waves.current("Vtune_source")
-        well = -(mean(time, waves.current("Vdd")) - printed(figures, f"vdd_op{index}"))
-        tune = -(mean(time, tune_current) - printed(figures, f"tune_op{index}"))
-        gate = (mean(time, waves.voltage("gatep")) + mean(time, waves.voltage("gaten"))) / 2
+        # current that the devices draw from the gates and from the tune node, from the last held cycles
+        supplied = {node: -(waves.current(hold) + waves.current(feed) - printed(figures, f"{node}_op{index}"))
+                    for node, (hold, feed) in supplies.items()}
+        held = time <= release
+        drawn = {node: settled_mean(time[held], values[held]) for node, values in supplied.items()}
         if not charges:
-            results.append(VaractorRun(admittance, well, tune, gate))
+            results.append(VaractorRun(admittance, drawn["gate"], drawn["tune"]))
             continue
 
-        # charge given while held, per side, and capacitance per side
-        held = time <= release
-        gate_charge = -np.trapezoid(waves.current("Vhold_gate")[held] - printed(figures, f"gate_op{index}"), time[held]) / 2
-        tune_charge = -np.trapezoid(tune_current[held] - printed(figures, f"tune_op{index}"), time[held])
+        # charge kept by each node while held, and capacitance per side at the operating point
+        kept = {node: np.trapezoid(values[held], time[held]) - drawn[node] * release for node, values in supplied.items()}
         w = 2 * np.pi * 1e6
-        measured = complex(printed(figures, f"gate_re{index}"), printed(figures, f"gate_im{index}"))
-        gate_admittance = 1 / (1 / measured - GATE_HOLD_OHM)
-        gate_capacitance = gate_admittance.imag / w / 2
-        tune_capacitance = printed(figures, f"tune_im{index}") / w
-        results.append(VaractorRun(admittance, well, tune, gate, gate_charge, gate_capacitance, tune_charge, tune_capacitance))
+        capacitance = {}
+        for node in supplies:
+            measured = complex(printed(figures, f"{node}_re{index}"), printed(figures, f"{node}_im{index}"))
+            capacitance[node] = (1 / (1 / measured - HOLD_OHM)).imag / w
+        results.append(VaractorRun(admittance, drawn["gate"], drawn["tune"], kept["gate"] / 2, capacitance["gate"] / 2,
+                                   kept["tune"], capacitance["tune"]))
     return results
 
 
@@ -444,12 +466,11 @@ def varactor_bench(session):
     points = [(tuning, amplitude) for tuning in VARACTOR_TUNING for amplitude in VARACTOR_AMPLITUDES]
 
     def balance(results):
-        # The devices draw no net current, so what they take from the tune node and the well
-        # comes out of the gates, which the divider must feed.
+        # The divider must feed what the devices draw from the gates, and the tune feed what they
+        # draw from the tune node.
         presets = []
         for (tuning, _), run in zip(points, results):
-            gate_current = -(run.well_current + run.tune_current)
-            presets.append((level - r_divider * gate_current, tuning - r_tune * run.tune_current))
+            presets.append((level - r_divider * run.gate_current, tuning - r_tune * run.tune_current))
         return presets
 
     # first pass at the bias of the idle block, second at the charge balance that the first gives

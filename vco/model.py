@@ -8,7 +8,7 @@ from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 CODES = np.arange(16)
 TUNING = np.linspace(0.0, 1.8, 121)
-SOLVE_AMPLITUDES = np.linspace(0.20, 0.80, 241)
+SOLVE_AMPLITUDES = np.linspace(0.10, 0.80, 281)
 STARTUP_CASE = (15, 1.5)
 
 
@@ -236,19 +236,20 @@ def oscillation(tank, codes, vtunes, amplitudes=SOLVE_AMPLITUDES):
     conductance = loss + through_wire(at_frequency(measured.pair, tank.drive_w, w), tank.wire["pair"]).real
 
     # amplitude at the first sign change of the net conductance, negative below it
+    # A point whose net conductance is positive even at the smallest amplitude does not oscillate,
+    # and its figures are nan.
     negative = conductance < 0
-    if not negative[..., 0].all():
-        raise ValueError("the pair does not start at some code and tuning voltage: net conductance is positive at the smallest amplitude")
     if negative[..., -1].any():
         raise ValueError(f"the amplitude exceeds {amplitudes[-1]} V at some code and tuning voltage")
-    index = np.argmax(~negative, axis=-1)[..., None]
+    starts = negative[..., 0]
+    index = np.maximum(np.argmax(~negative, axis=-1), 1)[..., None]
     g0, g1 = np.take_along_axis(conductance, index - 1, -1), np.take_along_axis(conductance, index, -1)
     fraction = g0 / (g0 - g1)
 
     def between(values):
         values = np.broadcast_to(values, conductance.shape)
         low, high = np.take_along_axis(values, index - 1, -1), np.take_along_axis(values, index, -1)
-        return (low + fraction * (high - low))[..., 0]
+        return np.where(starts, (low + fraction * (high - low))[..., 0], np.nan)
 
     return Solution(between(w) / (2 * np.pi), between(amplitude), between(capacitance), between(loss))
 
