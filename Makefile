@@ -5,7 +5,7 @@ CONFIG = signoff/vco.toml
 CORNER ?= tt
 
 .PHONY: all setup sizing gds extract pictures blocks plots osc negr trim bands drift test signoff check clean
-.PHONY: crossings guards inductor-q noise settle
+.PHONY: crossings guards inductor-q noise settle curves drift-split
 
 all: sizing test
 
@@ -72,6 +72,17 @@ guards: setup extract
 # least inductor Q for which negative_conductance holds at ss_hot
 inductor-q: setup extract
 	$(PYTHON) -m vco.inductor
+
+# the model's tuning curves, Kvco and coverage after a trim on model counts at the locked corners, with a
+# transistor spot check at five points a corner; doc/curves.md and its plots
+curves: setup extract
+	signoff sim $(RECORDS) curves --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 -j 2 --out build/curves
+	$(PYTHON) -m vco.curves report build/curves
+
+# the drift bench's change from -40 to 125 C at code 7 and 0.9 V, split by the model into the varactor's
+# C-V, the pair's and the bank's capacitance and the amplitude, at the locked corners
+drift-split: setup extract
+	signoff sim $(RECORDS) drift_split --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 -j 2 --out build/drift_split
 
 # tuning-port and varactor gate noise at 1 MHz, typical
 noise: setup extract

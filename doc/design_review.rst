@@ -216,3 +216,76 @@ by Magic, the others from the schematic.
        the next code lies 22 MHz higher, inside the lower guard, so the aim is missed there by 2.8 MHz
        while the limit of 0 is met.
      - tuning_coverage, tuning_coverage_mismatch and band_overlap with the four blocks extracted.
+
+Review of the model plan
+------------------------
+
+A second review read the model plan, its parameter benches, its comparison with the transistors, the
+noise estimate, the planted fault and the drift attempts, looking for a passing figure that would mean
+nothing. Its findings are listed under their titles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - large-signal capacitance
+     - A model of small-signal values at the DC point put the band 190 MHz (7.8%) high in the first cut.
+       At full swing the conducting pair device spends about a third of each cycle in triode, so the
+       pair's capacitance at its bias (Cgs + 4Cgd + Cdb, about 1.0 pF a side at tt) is not what the tank
+       sees.
+     - vco/blocks.py drives each block with a differential sine of amplitude A at 2.44 GHz and takes
+       the in-phase and quadrature parts of the fundamental current a side: the pair cross-coupled
+       through vco_top's own gate resistors and sitting on the tail block, the buffer on the same tail
+       into its divider load, the bank at codes 0, 1, 2, 4 and 8, the varactors over 0 to 1.8 V. The
+       pair's side capacitance falls from 0.76 pF at 0.2 V to 0.68 pF at 0.45 V (tt). vco/model.py
+       solves G_pair(A) = G_tank(A) for A and the side's susceptance for f, with vco_top's wiring
+       capacitors and resistors read from its file and the tank inductor from its own ac bench. The
+       small-signal values serve the start-up margin only.
+     - model_agreement at every locked corner (the model bench, ``python3 -m vco.agreement``), and the
+       spot check of ``make curves`` at five points a corner (doc/curves.md).
+   * - fault on a drawn block
+     - Once the tail is drawn, a slip patched into spice/vco_tail.spice alone changes only the LVS
+       reference, and a model that took the pair's bias from its own bench would not see a tail fault.
+     - The pair bench sits on the tail block, whose extraction sets its current. The planted fault
+       tail_half_units halves the tail's output branch in the subcircuit and the layout script together
+       (build = "make extract") and fails the project's row model_startup, the model's start-up margin
+       of at least 2.5 at code 15 and 1.5 V.
+     - The fault's run in ``signoff run signoff/vco.toml``. Run alone at ss_hot, the model's margin
+       falls from 3.07 to 1.72 while the three compared transistor runs still oscillate and agree with
+       the model within 0.62%.
+   * - varactor bias preset
+     - The varactor gate is no port of its block, and a DC-point ac run misses the shift of the gate
+       and tune means once the swing builds. Read at 25 ns from the operating point, the model and the
+       transistors both lack the shift and agree for that reason alone.
+     - The model's varactor bench brings the gates, the gate bias and the tune node out as ports of a
+       copy of the block, holds the gate bias at the divider's level, and holds the gates and the tune
+       node through 200 ohm for 30 cycles while the swing builds. The devices' mean currents at the end
+       of the hold set the charge balance (zero mean current in each feed), and the admittance is read
+       after the holds let go. The charge that each hold kept, over its node's capacitance, presets the
+       whole-macro runs that the model is compared with (.ic on the gate bias, gates and tune node), and
+       each run prints the remaining drift of those nodes beside its frequency. At code 7 and 1.2 V, tt,
+       is printed beside the three compared points but not bound.
+     - model_agreement, and the drift rates in the model bench's log at every corner.
+   * - drift attempt guards
+     - A gate bias that tracks the pfet threshold changes both band edges' drift, so the trim guards of
+       55 and 16 MHz go stale, and at 1.98 V and -40 C its lower level takes the varactor's gate to well
+       voltage past 1.98 V at a crossing that no locked corner holds.
+     - No attempt was kept, because none kept oxide_v at 1.98 V and -40 C at every process. The
+       attempts and their figures are in the record Design failures; the guards and the trim at the
+       crossings were therefore not re-derived.
+     - make drift-split (the model's split of the drift), the attempts' schematic runs named in the
+       record Design failures.
+   * - macro-only noise and AM-to-FM
+     - The bench's 10 kohm vtune feed alone gives -111 dBc/Hz at 1 MHz, and tail noise through the
+       amplitude and the steep C-V reaches -110 dBc/Hz by itself.
+     - vco/leeson.py sums only the macro's own elements from ngspice's per-element .noise, with the
+       bench's feed shorted and the vtune pin's sensitivity stated apart (dBc/Hz for 1 nV/rtHz). Its
+       terms are Leeson's thermal term with Rael and Abidi's pair and tail factors, the tune node's and
+       the gates' FM terms, and an AM-to-FM term from the tail block's 1 MHz noise, flicker included,
+       times the model's df/dI_tail. res_high_po is checked to make its 4kTR in .noise, and every noise
+       deck forces the sparse solver.
+     - phase_noise (stretch) from the model bench at tt; tests/test_leeson.py.

@@ -254,6 +254,12 @@ def oscillation(tank, codes, vtunes, amplitudes=SOLVE_AMPLITUDES):
     return Solution(between(w) / (2 * np.pi), between(amplitude), between(capacitance), between(loss))
 
 
+def frequency_at(tank, code, vtune, amplitude):
+    """Resonance of one code and tuning voltage with every block held at the given amplitude, in Hz."""
+    measured = measured_on(tank, np.asarray(code), np.asarray(vtune, float), np.asarray(amplitude, float))
+    return resonance(tank, measured)[0] / (2 * np.pi)
+
+
 def kvco(frequency, vtunes):
     """Kvco = df/dvtune, in Hz/V."""
     return np.gradient(frequency, vtunes, axis=-1)

@@ -109,3 +109,43 @@ their bias of 2vdd/9 at code 0 and 0.3 V, so the gate to n-well voltage reaches 
 the varactor block's Q row at 1.5 V fell from 298 to 288.99 at ff_cold, against its 290, because the
 gates sit less far into inversion at the top of the tuning range. The bias stays at 2vdd/9, and the
 crossing is written down as a miss in the record of the crossings.
+
+## Varactor charge balance read from a short run
+
+The model's varactor bench first drove its block for ten cycles from the operating point and took the
+devices' mean currents from the tune and supply ports, to preset the gate bias and the tune node by
+charge balance. At 1.2 V and 0.6 V of swing the balance then put the gate bias 290 mV high and did not
+converge. When the swing starts, the gates keep their charge while the nonlinear varactor shifts their
+mean by up to 14 mV, and the 2 kohm feeds take about 12 ns to restore it, so the short run read that
+restoring current as a device current. The gates are now held at the gate bias through 200 ohm while
+the swing builds and let go before the admittance is read.
+
+## Tune node held by an ideal source
+
+With the gates fixed, the bench still held the tune node with an ideal source, which removed the
+ripple at twice the oscillation frequency that the tune node carries behind its 2.1 pF. The whole-macro
+runs preset from that balance drifted by 100 to 400 mV/us at the tune node. The tune node is now held
+through 200 ohm as well and let go with the gates, and the drift fell to about 20 mV/us at tt.
+
+## Devices' mean currents read before the hold had settled
+
+With both holds at 200 ohm, the currents read over the last four held cycles of a 15-cycle hold still
+held the decay of the charge that the swing's start had left, since the tune node's hold has a time
+constant near 3 ns. The balance moved the gate bias by up to 80 mV. The hold now lasts 30 cycles, and
+the mean that the currents tend to is taken from three successive windows by Aitken's extrapolation.
+The devices then draw under 0.1 uA, and the gate bias balances within 3 mV of the divider's own level.
+
+## Planted tail fault with the mirror halved alone
+
+A planted fault that halved only the tail mirror's units in vco_tail and its layout script failed
+extraction, because the layout script places the cascodes over their mirror units, so 90 cascode
+fingers over 44 mirror fingers shorted tail to iref. The planted slip halves the output branch, mirror
+and cascode together, which a designer sizing the tail for 2.25 mA would draw, and then LVS matches.
+
+## Model stopped on a point that does not oscillate
+
+Under that fault the model raised an error at ss_hot, because at some codes and tuning voltages the
+pair's large-signal conductance no longer beat the tank's loss at the least amplitude of its grid,
+0.2 V. A crash catches no fault. The pair bench now starts at 0.1 V, the model marks a point that does
+not start as nan, and the model bench prints what it can, so the fault run ends with gm_ratio at 1.72
+and the transistors still oscillating.
