@@ -5,7 +5,7 @@ CONFIG = signoff/vco.toml
 CORNER ?= tt
 
 .PHONY: all setup sizing gds extract pictures blocks plots osc negr trim bands drift test signoff check clean
-.PHONY: crossings guards inductor-q noise settle curves drift-split
+.PHONY: crossings guards inductor-q noise settle curves drift-split datasheet datasheet-records
 
 all: sizing test
 
@@ -71,7 +71,7 @@ guards: setup extract
 
 # least inductor Q for which negative_conductance holds at ss_hot
 inductor-q: setup extract
-	$(PYTHON) -m vco.inductor
+	$(PYTHON) -m vco.inductor > build/inductor.log 2>&1; status=$$?; cat build/inductor.log; exit $$status
 
 # the model's tuning curves, Kvco and coverage after a trim on model counts at the locked corners, with a
 # transistor spot check at five points a corner; doc/curves.md and its plots
@@ -83,6 +83,17 @@ curves: setup extract
 # C-V, the pair's and the bank's capacitance and the amplitude, at the locked corners
 drift-split: setup extract
 	signoff sim $(RECORDS) drift_split --corner $(subst $(space),$(comma),$(LOCKED)) --samples 0 -j 2 --out build/drift_split
+
+# the datasheet's records at tt on the extracted core: the Leeson estimate from 10 kHz to 10 MHz at the model
+# bench's noise point, and the supply current at -40, 27 and 125 C from the osc deck
+datasheet-records: setup extract
+	signoff sim $(RECORDS) phase_noise --corner tt --samples 0 --out build/datasheet/phase_noise
+	signoff sim $(RECORDS) supply_temperature --corner tt --at temp=-40,27,125 --at vtune=0.9 --samples 0 -j 2 \
+	  --out build/datasheet/supply_temperature
+
+# doc/datasheet.md and its curves from the last whole sign-off run, make curves, make inductor-q and the records above
+datasheet: setup
+	$(PYTHON) -m vco.datasheet build/signoff
 
 # tuning-port and varactor gate noise at 1 MHz, typical
 noise: setup extract

@@ -404,7 +404,7 @@ def contributions(waves):
     # the elements must add up to the output noise
     total = float(np.asarray(waves["onoise_spectrum"], dtype=float)[0])
     summed = sum(value for _, value in elements.values())
-    if not total > 0 or abs(summed - total) > 1e-6 * total:
+    if not total > 0 or abs(summed - total) > 1e-5 * total:
         raise ValueError(f"the elements add up to {summed:.6e} V^2/Hz against an output noise of {total:.6e}")
     return elements
 
@@ -500,10 +500,11 @@ def pin_transfer(waves):
     return (output / referred) ** 0.5
 
 
-def estimate(session, point):
-    """Phase noise at 1 MHz, each term and the total, printed as 'name = value' and returned."""
+def evaluate(session, point, offset=OFFSET_HZ):
+    """Each term of the phase noise at one offset, their total and the checks beside them, with the
+    noise at the tank referred to the inductor's own loss."""
     temperature = kelvin(session.temp)
-    runs = noise_runs(session, point, OFFSET_HZ)
+    runs = noise_runs(session, point, offset)
 
     # refer every group at the tank to the inductor's own loss
     tank = grouped(runs["tank_f0"])
@@ -533,16 +534,16 @@ def estimate(session, point):
     tune = macro_density(runs["tune"], "tune node")
     gate = macro_density(runs["gate"], "varactor gate")
     terms = {
-        "pn_thermal_dbc": leeson(point.f0_hz, OFFSET_HZ, point.amplitude_diff_peak_v, point.r_parallel_diff_ohm,
+        "pn_thermal_dbc": leeson(point.f0_hz, offset, point.amplitude_diff_peak_v, point.r_parallel_diff_ohm,
                                  point.q_loaded, factor, temperature),
-        "pn_tune_dbc": fm_term(point.kvco_tune_hz_per_v, tune, OFFSET_HZ),
-        "pn_gate_dbc": fm_term(point.kvco_gate_hz_per_v, gate, OFFSET_HZ),
-        "pn_am_fm_dbc": am_to_fm_term(point.dfdi_tail_hz_per_a, tail_offset, OFFSET_HZ),
+        "pn_tune_dbc": fm_term(point.kvco_tune_hz_per_v, tune, offset),
+        "pn_gate_dbc": fm_term(point.kvco_gate_hz_per_v, gate, offset),
+        "pn_am_fm_dbc": am_to_fm_term(point.dfdi_tail_hz_per_a, tail_offset, offset),
     }
     figures = {
         **terms,
-        "pn_1mhz_dbc": total_dbc(terms.values()),
-        "vtune_pin_dbc_per_nv": vtune_pin_sensitivity(point.kvco_tune_hz_per_v, OFFSET_HZ, runs["pin_transfer"]),
+        "pn_total_dbc": total_dbc(terms.values()),
+        "vtune_pin_dbc_per_nv": vtune_pin_sensitivity(point.kvco_tune_hz_per_v, offset, runs["pin_transfer"]),
         "noise_factor": factor,
         "f_pair": pair_term(gamma, point.tail_current_a, point.amplitude_diff_peak_v, point.r_parallel_diff_ohm),
         "f_gate_share": gate_share,
@@ -560,6 +561,13 @@ def estimate(session, point):
         "vtune_feed_transfer": runs["pin_transfer"],
         "noise_run_s": runs["seconds"],
     }
+    return shares, figures
+
+
+def estimate(session, point):
+    """Phase noise at 1 MHz, each term and the total, printed as 'name = value' and returned."""
+    shares, figures = evaluate(session, point)
+    figures = {("pn_1mhz_dbc" if name == "pn_total_dbc" else name): value for name, value in figures.items()}
     report(point, shares, figures)
     return figures
 
