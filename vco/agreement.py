@@ -21,7 +21,7 @@ RUN_NS = 25
 CYCLES = 20
 VARACTOR = "xdut.xvaractor"
 CARRIER_HZ = 2.44e9
-CARRIER_CODE = 7
+CARRIER_VTUNE = 1.2
 NOISE_CORNER = "tt"
 REFERENCE_STEP = 1.02
 
@@ -97,13 +97,19 @@ def transistor_run(session, name, code, vtune, preset):
 
 
 def noise_point(session, tank, curves):
-    """The model's carrier, loss, Q and sensitivities at the code and tuning voltage that give 2.44 GHz."""
-    frequency = curves.frequency[CARRIER_CODE]
+    """The model's carrier, loss, Q and sensitivities at the code and tuning voltage that give 2.44 GHz,
+    of the codes that reach it the one nearest 1.2 V, the centre of the plan."""
     inside = (model.TUNING >= KVCO_RANGE[0]) & (model.TUNING <= KVCO_RANGE[1])
-    if not frequency[inside].min() < CARRIER_HZ < frequency[inside].max():
-        raise ValueError(f"code {CARRIER_CODE} does not reach {CARRIER_HZ / 1e9} GHz between 0.3 and 1.5 V")
-    vtune = float(np.interp(CARRIER_HZ, frequency[inside][::-1], model.TUNING[inside][::-1]))
-    solution = model.oscillation(tank, [CARRIER_CODE], [vtune - 0.005, vtune, vtune + 0.005])
+    crossings = {}
+    for code in model.CODES:
+        frequency = curves.frequency[code][inside]
+        if np.all(np.isfinite(frequency)) and frequency.min() < CARRIER_HZ < frequency.max():
+            crossings[int(code)] = float(np.interp(CARRIER_HZ, frequency[::-1], model.TUNING[inside][::-1]))
+    if not crossings:
+        raise ValueError(f"no code reaches {CARRIER_HZ / 1e9} GHz between 0.3 and 1.5 V")
+    code = min(crossings, key=lambda candidate: abs(crossings[candidate] - CARRIER_VTUNE))
+    vtune = crossings[code]
+    solution = model.oscillation(tank, [code], [vtune - 0.005, vtune, vtune + 0.005])
     f0, amplitude = float(solution.frequency[0, 1]), float(solution.amplitude[0, 1])
     loss, capacitance = float(solution.conductance[0, 1]), float(solution.capacitance[0, 1])
     kvco_tune = float((solution.frequency[0, 2] - solution.frequency[0, 0]) / 0.01)
@@ -115,13 +121,13 @@ def noise_point(session, tank, curves):
     # df/dI_tail from the pair bench again at a 2% larger reference
     stepped = blocks.pair_bench(session, tank.wiring, reference=100e-6 * REFERENCE_STEP)
     other = model.TankBlocks({**tank.measured, "pair": stepped})
-    moved = model.oscillation(other, [CARRIER_CODE], [vtune])
+    moved = model.oscillation(other, [code], [vtune])
     dfdi = float((moved.frequency[0, 0] - f0) / (2 * (stepped.tail_current - tank.pair.tail_current)))
 
-    print(f"  carrier {f0 / 1e9:.4f} GHz at code {CARRIER_CODE}, {vtune:.3f} V: A {amplitude:.3f} V a side, "
+    print(f"  carrier {f0 / 1e9:.4f} GHz at code {code}, {vtune:.3f} V: A {amplitude:.3f} V a side, "
           f"Q_L {model.loaded_q(capacitance, loss, 2 * np.pi * f0):.2f}, Kvco {kvco_tune / 1e6:.1f} MHz/V, "
           f"gate {kvco_gate / 1e6:.1f} MHz/V, df/dI_tail {dfdi / 1e9:.2f} MHz/mA", flush=True)
-    return leeson.NoisePoint(code=CARRIER_CODE, vtune=round(vtune, 4), f0_hz=f0, amplitude_side_peak_v=amplitude,
+    return leeson.NoisePoint(code=code, vtune=round(vtune, 4), f0_hz=f0, amplitude_side_peak_v=amplitude,
                              r_parallel_diff_ohm=2 / loss, q_loaded=model.loaded_q(capacitance, loss, 2 * np.pi * f0),
                              tail_current_a=2 * tank.pair.tail_current, kvco_tune_hz_per_v=kvco_tune,
                              kvco_gate_hz_per_v=kvco_gate, dfdi_tail_hz_per_a=dfdi)
