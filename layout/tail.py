@@ -7,11 +7,11 @@ from layout.devices import SD_WIDTH, cuts, grow, label, mosfet, rect, tap, tap_r
 from layout.passives import CAPM_METAL3_ENCLOSURE, cap_mim_m3_1, res_high_po
 
 # devices as (finger width, length, fingers)
-REFERENCE = (2.5, 0.5, 2)
+REFERENCE = (5.0, 1.0, 2)
 REFERENCE_CASCODE = (2.0, 0.15, 2)
-MIRROR = (2.5, 0.5, 90)
+MIRROR = (5.0, 1.0, 90)
 CASCODE = (2.0, 0.15, 90)
-SENSE = (2.5, 0.5, 1)
+SENSE = (5.0, 1.0, 1)
 PFET_DIODE = (2.0, 0.5, 8)
 PFET_CASCODE_BIAS = (2.0, 0.5, 4)
 CASCODE_DIODE = (0.5, 1.2, 1)
@@ -24,12 +24,27 @@ INVERTER_N = (1.0, 0.15, 1)
 GATE_SWITCH_N = (5.0, 0.15, 2)
 GATE_SWITCH_P = (5.0, 0.15, 4)
 CASCODE_OFF = (1.0, 0.15, 1)
+KICK = (5.0, 1.0, 18)
 
 # passives (um)
-CASCODE_CAP = (30.0, 30.0)
+HOLD_CAP = (30.0, 30.0)
 FILTER_CAP = (7.07, 7.07)
 FILTER_RESISTOR = (0.35, 19.0)
 FILTER_SEGMENTS = 2
+KICK_RESISTOR = (0.35, 9.6)
+KICK_SEGMENTS = 2
+MIRROR_RESISTOR = (0.35, 2200.0)
+MIRROR_SEGMENTS = 88
+HOLD_RESISTOR = (0.35, 440.0)
+HOLD_SEGMENTS = 22
+
+# capacitor band under the mirror row, slots as (column, row) from the top left
+# The kick device sits in the free slot. The band's hold capacitor reaches the two over the
+# gate channel on met4 at the right edge.
+BAND_PITCH = 31.2
+BAND_X = 0.5
+MIRROR_SLOTS = [(1, 0), (2, 0), (0, 1), (1, 1), (2, 1), (3, 1)]
+HOLD_SLOT = (3, 0)
 
 # rows and routing
 STRIP = SD_WIDTH / 1000
@@ -48,8 +63,8 @@ CAPM_CLEARANCE = 1.6
 # The cascode gate and nbias carry tens of mV of ripple at twice the tank frequency, so the
 # enable wires keep quiet rails between them and those two: en_b on a neighbour of either
 # rippled by 3 mV and lifted the enable inverter's gate-to-drain voltage past 1.98 V.
-GATE_RAILS = ["cas_gate", "cas_bias", "pbias", "enb_tg", "en_b", "en", "en_tg"]
-DRAIN_RAILS = ["en_b", "vdd", "nbias_feed", "pbias", "cas_bias", "cas_gate", "nbias", "vss"]
+GATE_RAILS = ["cas_gate", "cas_bias", "cas_hold", "pbias", "enb_tg", "en_b", "kick", "en", "en_tg"]
+DRAIN_RAILS = ["en_b", "vdd", "nbias_feed", "pbias", "cas_bias", "cas_hold", "cas_gate", "nbias", "vss"]
 
 
 def snap(value):
@@ -97,15 +112,17 @@ def tie(cell, bar, strip):
     rect(cell, layers.MET1, min(strip[0], bar[0]), bar[1], max(strip[2], bar[2]), bar[3])
 
 
-def bank(cell, x, y, device, runs, kind, end):
-    """A row of fingers on one gate, a dummy at each end, drains given as (net, fingers) runs.
+def bank(cell, x, y, device, runs, kind, end, split=False):
+    """A row of fingers, a dummy at each end, drains given as (net, fingers) runs.
 
-    Returns the drawn device and the net of each strip, "source" for sources and for the
-    dummies' outer strips, to which the dummies' gates are tied.
+    The fingers share one gate bar, or with split one bar a run. Returns the drawn device
+    and the net of each strip, "source" for sources and for the dummies' outer strips, to
+    which the dummies' gates are tied.
     """
     finger, length = device[:2]
     fingers = sum(count for _, count in runs)
-    mos = mosfet(cell, x, y, finger, length, groups=(1, fingers, 1), kind=kind, ends=(end,), well=False)
+    groups = (1, *(count for _, count in runs), 1) if split else (1, fingers, 1)
+    mos = mosfet(cell, x, y, finger, length, groups=groups, kind=kind, ends=(end,), well=False)
     cover(cell, mos)
     nets = ["source"] * (fingers + 3)
     first = 1
@@ -180,6 +197,105 @@ def ring_contact(cell, box, top=layers.MET3):
         cuts(cell, layers.VIA2, grow(box, -0.085))
 
 
+def moved(box, origin):
+    return tuple(snap(value + offset) for value, offset in zip(box, origin * 2))
+
+
+def join_plates(cell, first, second, top=True):
+    """Join two neighbouring capacitors' bottom plates on met3 and, with top, their top plates on met4."""
+    rect(cell, layers.MET3, min(first["bottom"][0], second["bottom"][0]), max(first["bottom"][1], second["bottom"][1]),
+         max(first["bottom"][2], second["bottom"][2]), min(first["bottom"][3], second["bottom"][3]))
+    if not top:
+        return
+    upper, lower = first["top"], second["top"]
+    if upper[1] == lower[1]:
+        rect(cell, layers.MET4, upper[2] - 1.0, upper[1] + 5.0, lower[0] + 1.0, upper[1] + 7.0)
+    else:
+        rect(cell, layers.MET4, upper[0] + 5.0, lower[3] - 1.0, upper[0] + 7.0, upper[1] + 1.0)
+
+
+def band_under_mirror(cell, iref_y, left_bar, right_bar):
+    """The mirror gate filter and the kick device under the mirror row.
+
+    Returns where its wires end: the iref pad's x, the kick lane's x and y, the tap's rows,
+    the hold capacitor's top plate and the outline of the bottom plates.
+    """
+    bridge_y = snap(iref_y - 0.8)
+    tap_rows = (snap(bridge_y - 1.18), snap(bridge_y - 0.77))
+    kick_top = snap(tap_rows[0] - 0.59)
+    band_top = snap(kick_top - 0.4)
+    wires = {"tap": tap_rows}
+
+    # draw the kick device below the tap
+    finger, length, fingers = KICK
+    kick_y = snap(kick_top - 0.53 - finger)
+    kick = mosfet(cell, BAND_X, kick_y, finger, length, groups=(fingers,), kind="nfet", ends=("top",), well=False)
+    cover(cell, kick)
+    lane = (kick_y + 0.2, kick_y + finger - 0.2)
+    for metal in kick.strip_metal:
+        cuts(cell, layers.VIA1, (metal[0] + 0.055, lane[0] + 0.085, metal[2] - 0.055, lane[1] - 0.085))
+    kick_x = snap(BAND_X - 1.5)
+    rect(cell, layers.MET2, kick_x - 0.25, lane[0], kick.diff[2], lane[1])
+    wires["kick_x"], wires["kick_y"] = kick_x, snap((lane[0] + lane[1]) / 2)
+    via2(cell, kick_x, wires["kick_y"])
+    via3(cell, kick_x, wires["kick_y"])
+
+    # place the capacitors
+    cap = cap_mim_m3_1(*HOLD_CAP)
+    plates = {}
+    for slot in MIRROR_SLOTS + [HOLD_SLOT]:
+        origin = (snap(BAND_X + slot[0] * BAND_PITCH), snap(band_top - HOLD_CAP[1] - slot[1] * BAND_PITCH))
+        cell.add(gdstk.Reference(cap.cell, origin))
+        plates[slot] = {port: moved(box, origin) for port, box in cap.ports.items()}
+    for first, second in (((1, 0), (2, 0)), ((1, 0), (1, 1)), ((0, 1), (1, 1)), ((1, 1), (2, 1)), ((2, 1), (3, 1))):
+        join_plates(cell, plates[first], plates[second])
+    join_plates(cell, plates[(2, 0)], plates[HOLD_SLOT], top=False)
+    wires["hold_top"] = plates[HOLD_SLOT]["top"]
+    wires["bottom"] = (plates[(0, 1)]["bottom"][0], plates[(0, 1)]["bottom"][1],
+                       plates[(3, 1)]["bottom"][2], plates[HOLD_SLOT]["bottom"][3])
+    rect(cell, layers.MET3, plates[(0, 1)]["bottom"][0], plates[(0, 1)]["bottom"][3] - 1.0,
+         plates[(3, 1)]["bottom"][2], plates[(3, 0)]["bottom"][1] + 1.0)
+
+    # draw the mirror gate resistor under the first two capacitors, its heads up
+    resistor = res_high_po(*MIRROR_RESISTOR, segments=MIRROR_SEGMENTS)
+    origin = (snap(BAND_X + BAND_PITCH + 1.5), snap(band_top - 0.2))
+    cell.add(gdstk.Reference(resistor.cell, origin, x_reflection=True))
+    pads = {}
+    for port in ("r0", "r1"):
+        x0, y0, x1, y1 = resistor.ports[port]
+        pads[port] = (snap(origin[0] + x0), snap(origin[1] - y1), snap(origin[0] + x1), snap(origin[1] - y0))
+
+    # run the mirror gate bridge under the bars
+    points = []
+    for x, top in ((middle(kick.gate_metal["top"][0])[0], kick.gate_metal["top"][0][1]),
+                   (middle(pads["r1"])[0], pads["r1"][1])):
+        rect(cell, layers.MET1, x - STUB / 2, top, x + STUB / 2, bridge_y + 0.2)
+        via1(cell, x, bridge_y)
+        points.append(x)
+    for bar in (left_bar, right_bar):
+        x = snap(bar[0] + 0.25 * (bar[2] - bar[0]))
+        rect(cell, layers.MET1, x - STUB / 2, bridge_y - 0.2, x + STUB / 2, bar[3])
+        via1(cell, x, bridge_y)
+        points.append(x)
+    stack_x = snap(BAND_X + BAND_PITCH - 3.0)
+    via2(cell, stack_x, bridge_y)
+    via3(cell, stack_x, bridge_y)
+    points.append(stack_x)
+    rect(cell, layers.MET2, min(points) - 0.3, bridge_y - RAIL / 2, max(points) + 0.3, bridge_y + RAIL / 2)
+
+    # strap the mirror gate capacitors to the bridge
+    first = plates[(1, 0)]["top"]
+    rect(cell, layers.MET4, stack_x - 0.25, first[1] + 5.0, stack_x + 0.25, bridge_y + 0.25)
+    rect(cell, layers.MET4, stack_x - 0.25, first[1] + 5.0, first[0] + 1.0, first[1] + 5.5)
+
+    # take iref up from the resistor's other end
+    x = middle(pads["r0"])[0]
+    rect(cell, layers.MET1, x - STUB / 2, pads["r0"][1], x + STUB / 2, iref_y + 0.2)
+    via1(cell, x, iref_y)
+    wires["iref_x"] = x
+    return wires
+
+
 def draw():
     """Return the vco_tail cell."""
     cell = gdstk.Cell("vco_tail")
@@ -196,7 +312,7 @@ def draw():
     mirror_x = nbias_diode.diff[2] + DEVICE_GAP
     mirror, mirror_nets = bank(cell, mirror_x, 0, MIRROR,
                                [("tail_mid", left_units), ("ref_mid", REFERENCE[2]), ("tail_mid", MIRROR[2] - left_units)],
-                               "nfet", "bottom")
+                               "nfet", "bottom", split=True)
     sense = single(cell, mirror.diff[2] + DEVICE_GAP, 0, SENSE, "nfet", "bottom")
     row_top = MIRROR[0]
     reference_strip = mirror_nets.index("ref_mid")
@@ -208,9 +324,9 @@ def draw():
     vss_strips = [metal for metal, net in zip(mirror.strip_metal, mirror_nets) if net == "source"]
     vss_strips += [nbias_diode.strip_metal[1], sense.strip_metal[0]]
     for metal in vss_strips:
-        cuts(cell, layers.VIA1, (metal[0] + 0.055, lane[0] + 0.085, metal[2] - 0.055, lane[1] - 0.085))
-    vss_left = (nbias_diode.strips[1][0], lane[0], reference_x - 0.45, lane[1])
-    vss_right = (reference_x + 0.45, lane[0], sense.strips[0][2], lane[1])
+        cuts(cell, layers.VIA1, (metal[0] + 0.055, lane[0] + 0.085, metal[2] - 0.055, min(lane[1], metal[3]) - 0.085))
+    vss_left = (nbias_diode.strips[1][0], lane[0], reference_x - 0.5, lane[1])
+    vss_right = (reference_x + 0.5, lane[0], sense.strips[0][2], lane[1])
     for piece in (vss_left, vss_right):
         rect(cell, layers.MET2, *piece)
         cuts(cell, layers.VIA2, grow(piece, -0.085))
@@ -270,12 +386,12 @@ def draw():
     rect(cell, layers.MET4, *tail_bar)
     cuts(cell, layers.VIA3, grow(tail_bar, -0.09))
 
-    # drop iref to the mirror gate
-    mirror_bar = mirror.gate_metal["bottom"][1]
-    iref_y = snap(mirror_bar[1] - 0.5)
+    # drop iref to the reference gate
+    left_bar, reference_bar, right_bar = mirror.gate_metal["bottom"][1:4]
+    iref_y = snap(reference_bar[1] - 0.5)
     iref_top = middle(reference_cascode.strips[2])[1]
     via1(cell, reference_x, iref_top)
-    via1(cell, reference_x, middle(mirror_bar)[1])
+    via1(cell, reference_x, middle(reference_bar)[1])
     rect(cell, layers.MET2, reference_x - 0.2, iref_y - RAIL / 2, reference_x + 0.2, iref_top + 0.13)
 
     # run iref to the sense gate
@@ -283,7 +399,10 @@ def draw():
     sense_x = middle(sense_bar)[0]
     rect(cell, layers.MET1, sense_x - STUB / 2, iref_y - 0.2, sense_x + STUB / 2, sense_bar[1])
     via1(cell, sense_x, iref_y)
-    iref_rail = (reference_x - 0.2, iref_y - RAIL / 2, sense_x + 0.3, iref_y + RAIL / 2)
+
+    # draw the capacitor band and its resistor
+    band = band_under_mirror(cell, iref_y, left_bar, right_bar)
+    iref_rail = (min(reference_x, band["iref_x"]) - 0.2, iref_y - RAIL / 2, sense_x + 0.3, iref_y + RAIL / 2)
     rect(cell, layers.MET2, *iref_rail)
 
     # strap the cascode gates
@@ -293,8 +412,8 @@ def draw():
         bar = mos.gate_metal["top"][1]
         for fraction in (0.1, 0.5, 0.9):
             stub(cell, gates, "cas_gate", snap(bar[0] + fraction * (bar[2] - bar[0])), bar[3])
-    reference_bar = reference_cascode.gate_metal["top"][1]
-    stub(cell, gates, "cas_bias", middle(reference_bar)[0], reference_bar[3])
+    reference_cascode_bar = reference_cascode.gate_metal["top"][1]
+    stub(cell, gates, "cas_bias", middle(reference_cascode_bar)[0], reference_cascode_bar[3])
 
     # lift the sense drain to pbias
     sense_drain = sense.strip_metal[1]
@@ -322,8 +441,8 @@ def draw():
     singles = [
         (NBIAS_SWITCH, "pfet", ["nbias_feed", "nbias"], "enb_tg"),
         (INVERTER_P, "pfet", ["vdd", "en_b"], "en"),
-        (GATE_SWITCH_P, "pfet", ["cas_bias", "cas_gate"] * 2 + ["cas_bias"], "enb_tg"),
-        (GATE_SWITCH_N, "nfet", ["cas_bias", "cas_gate", "cas_bias"], "en_tg"),
+        (GATE_SWITCH_P, "pfet", ["cas_hold", "cas_gate"] * 2 + ["cas_hold"], "enb_tg"),
+        (GATE_SWITCH_N, "nfet", ["cas_hold", "cas_gate", "cas_hold"], "en_tg"),
         (CASCODE_OFF, "nfet", ["vss", "cas_gate"], "enb_tg"),
         (NBIAS_OFF, "nfet", ["vss", "nbias"], "enb_tg"),
         (INVERTER_N, "nfet", ["vss", "en_b"], "en"),
@@ -358,16 +477,18 @@ def draw():
     stub(cell, drains_channel, "nbias", middle(nbias_drain)[0], nbias_drain[3])
 
     # join the two channels
-    for index, net in enumerate(("cas_gate", "cas_bias", "pbias", "en_b")):
+    for index, net in enumerate(("cas_gate", "cas_bias", "cas_hold", "pbias", "en_b")):
         riser_x = snap(pfets.diff[0] + 1.5 + index * 1.0)
         riser(cell, riser_x, gates.y[net], drains_channel.y[net])
         gates.touch(net, riser_x)
         drains_channel.touch(net, riser_x)
 
-    # place the filter resistors
-    resistor = res_high_po(FILTER_RESISTOR[0], FILTER_RESISTOR[1], segments=FILTER_SEGMENTS)
+    # place the filter resistors and the kick resistor
     resistor_x = snap(row_right + 1.6)
-    for first, second in (("en_b", "enb_tg"), ("en", "en_tg")):
+    filter_resistor = res_high_po(*FILTER_RESISTOR, segments=FILTER_SEGMENTS)
+    kick_resistor = res_high_po(*KICK_RESISTOR, segments=KICK_SEGMENTS)
+    for first, second, resistor in (("en_b", "enb_tg", filter_resistor), ("en", "en_tg", filter_resistor),
+                                    ("en_b", "kick", kick_resistor)):
         origin = (resistor_x, snap(min(gates.y[first], gates.y[second]) - 0.4))
         cell.add(gdstk.Reference(resistor.cell, origin))
         for port, net in (("r0", first), ("r1", second)):
@@ -377,21 +498,48 @@ def draw():
             gates.touch(net, pad_x)
         resistor_x = snap(resistor_x + resistor.ports["implant"][2] - resistor.ports["implant"][0] + 0.9)
 
-    # place the cascode bias capacitor over the gate channel
-    # Only met1 and met2 pass under it, and its plates keep 1.2 um from the tail lane's met3.
-    cascode_cap = cap_mim_m3_1(*CASCODE_CAP)
-    cap_x = snap(resistor_x + 1.0)
-    cap_y = snap(tail_lane[1] + 1.2 + CAPM_METAL3_ENCLOSURE + 0.1)
-    cell.add(gdstk.Reference(cascode_cap.cell, (cap_x, cap_y)))
+    # join the kick rail to the kick device down the left edge
+    kick_x = band["kick_x"]
+    via2(cell, kick_x, gates.y["kick"])
+    via3(cell, kick_x, gates.y["kick"])
+    rect(cell, layers.MET4, kick_x - 0.25, band["kick_y"], kick_x + 0.25, gates.y["kick"] + 0.25)
+    gates.touch("kick", kick_x)
 
-    # strap its top plate to cas_bias beside it
+    # place two hold capacitors over the gate channel, with the hold resistor under them
+    # Only met1 and met2 pass under them, and their plates keep 1.2 um from the tail lane's met3.
+    hold_cap = cap_mim_m3_1(*HOLD_CAP)
+    cap_x = snap(BAND_X + (HOLD_SLOT[0] - 1) * BAND_PITCH)
+    if cap_x - CAPM_CLEARANCE - 0.5 < resistor_x:
+        raise ValueError("the hold capacitors overlap the filter resistors")
+    cap_y = snap(tail_lane[1] + 1.2 + CAPM_METAL3_ENCLOSURE + 0.1)
+    hold_caps = []
+    for index in range(2):
+        origin = (snap(cap_x + index * BAND_PITCH), cap_y)
+        cell.add(gdstk.Reference(hold_cap.cell, origin))
+        hold_caps.append({port: moved(box, origin) for port, box in hold_cap.ports.items()})
+    join_plates(cell, hold_caps[0], hold_caps[1])
+    hold_resistor = res_high_po(*HOLD_RESISTOR, segments=HOLD_SEGMENTS)
+    origin = (snap(cap_x + 1.0), snap(gates.y["cas_bias"] - 0.4))
+    cell.add(gdstk.Reference(hold_resistor.cell, origin))
+    for port, net in (("r0", "cas_bias"), ("r1", "cas_hold")):
+        pad = moved(hold_resistor.ports[port], origin)
+        pad_x = middle(pad)[0]
+        via1(cell, pad_x, gates.y[net])
+        gates.touch(net, pad_x)
+
+    # strap their top plates to cas_hold beside them
     strap_x = snap(cap_x - CAPM_CLEARANCE - 0.25)
-    rect(cell, layers.MET4, strap_x - 0.25, gates.y["cas_bias"] - 0.25, strap_x + 0.25, cap_y + 2.0)
+    rect(cell, layers.MET4, strap_x - 0.25, gates.y["cas_hold"] - 0.25, strap_x + 0.25, cap_y + 2.0)
     rect(cell, layers.MET4, strap_x - 0.25, cap_y + 1.5, cap_x + 1.0, cap_y + 2.0)
-    via3(cell, strap_x, gates.y["cas_bias"])
-    via2(cell, strap_x, gates.y["cas_bias"])
-    gates.touch("cas_bias", strap_x)
-    cascode_cap_bottom = tuple(value + offset for value, offset in zip(cascode_cap.ports["bottom"], (cap_x, cap_y) * 2))
+    via3(cell, strap_x, gates.y["cas_hold"])
+    via2(cell, strap_x, gates.y["cas_hold"])
+    gates.touch("cas_hold", strap_x)
+    hold_bottom = hold_caps[1]["bottom"]
+
+    # bring the band's hold capacitor up the right edge
+    lower, upper = band["hold_top"], hold_caps[1]["top"]
+    riser_x = snap(min(lower[2], upper[2]) - 3.0)
+    rect(cell, layers.MET4, riser_x - 1.0, lower[3] - 1.0, riser_x + 1.0, upper[1] + 1.0)
 
     # place the filter capacitors, then the enable decoupling capacitors, in one row
     filter_cap = cap_mim_m3_1(*FILTER_CAP)
@@ -430,13 +578,25 @@ def draw():
         column = (bottom[0] + 1.0, bottom[3], bottom[0] + 3.0, top_side[1])
         rect(cell, layers.MET3, *column)
         ring_contact(cell, (column[0], top_side[0], column[2], top_side[1]))
-    bottom = cascode_cap_bottom
+    bottom = hold_bottom
     row = (bottom[2], bottom[1] + 5.0, right_side[1], bottom[1] + 7.0)
     rect(cell, layers.MET3, *row)
     ring_contact(cell, (right_side[0], row[1], right_side[1], row[3]))
     column = (bottom[0] + 5.0, bottom[3], bottom[0] + 7.0, top_side[1])
     rect(cell, layers.MET3, *column)
     ring_contact(cell, (column[0], top_side[0], column[2], top_side[1]))
+
+    # tie the band's bottom plates to the ring
+    bottom = band["bottom"]
+    for offset in (5.0, BAND_PITCH + 5.0, 2 * BAND_PITCH + 5.0, 3 * BAND_PITCH + 5.0):
+        column = (bottom[0] + offset, ring[1], bottom[0] + offset + 2.0, bottom[1])
+        rect(cell, layers.MET3, *column)
+        ring_contact(cell, (column[0], ring[1], column[2], ring[1] + RING_WIDTH))
+
+    # tap the substrate between the mirror and the band
+    # Magic's LU.2 wants every n diffusion within 15 um of a p tap, and the band moves the
+    # ring's lower side far from the mirror row.
+    tap(cell, (ring[0] + RING_WIDTH, band["tap"][0], ring[2] - RING_WIDTH, band["tap"][1]), metal=False)
 
     # draw the rails
     gates.draw(cell)
