@@ -101,7 +101,7 @@ The pictures come from `make pictures`, which draws them from the built GDS.
 | Block | Size | Matching |
 |---|---|---|
 | vco_pair | 27.4 x 26.7 um | ABBA fingers with end dummies, both gate ends contacted, mirrored drain and cross-coupling wires |
-| vco_tail | 81.4 x 41.8 um | reference among the mirror's units, with dummies |
+| vco_tail | 130.1 x 108.4 um | reference among the mirror's units, with dummies, and the gate filter capacitors in a band under the mirror |
 | vco_bank | 210.4 x 68.7 um | halves mirrored about the switch row, each bit made of LSB units |
 | vco_varactor | 137.8 x 128.1 um | both sides interleaved in one n-well, mirrored coupling MIMs |
 
