@@ -160,8 +160,9 @@ by Magic, the others from the schematic.
        12.9, 9.9, 13.6 and 25.4 nV/rtHz before (schematic).
      - make noise (tb/noise.spice), outside CI.
    * - varactor bias settling
-     - Once the tank swings, the varactors draw a gate current of about 0.3 uA a side, which flows from
-       the gate-bias divider out through vtune, so the gate bias sinks by up to 30 mV with about 1 us.
+     - Once the tank swings, a mean current of about 0.3 uA a side, rectified by the varactors from the
+       tank's common-mode second harmonic, flows from the gate-bias divider out through vtune, so the
+       gate bias sinks by up to 30 mV with about 1 us.
        In the steep part of the C-V, function_typical read at 250 ns lies 14.1 MHz above the settled
        frequency at tt, and a 50 ns reading, which stands for the 25 ns frequency runs, up to 22.1 MHz.
      - The divider stays: sixteen times its current would settle it within 250 ns, but takes the
@@ -287,5 +288,8 @@ nothing. Its findings are listed under their titles.
        terms are Leeson's thermal term with Rael and Abidi's pair and tail factors, the tune node's and
        the gates' FM terms, and an AM-to-FM term from the tail block's 1 MHz noise, flicker included,
        times the model's df/dI_tail. res_high_po is checked to make its 4kTR in .noise, and every noise
-       deck forces the sparse solver.
+       deck forces the sparse solver. The first estimate read -96.8 dBc/Hz, set by the tail's 1 MHz
+       flicker (862 pA/rtHz, nearly all from the reference device through the 45:1 mirror), so the
+       tail's mirror and cascode gates are now filtered by res_high_po and MIM, with 1 um mirror
+       fingers (record Design failures), for 84 pA/rtHz.
      - phase_noise (stretch) from the model bench at tt; tests/test_leeson.py.

@@ -1,14 +1,13 @@
 """Block benches for the model."""
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from vco import kit
-from vco.frequency_runs import ERROR_LINE
+from vco.frequency_runs import simulate as run_deck
 from vco.raw import read_raw
 
 TOP = kit.ROOT / "spice" / "vco_top.spice"
@@ -124,13 +123,7 @@ def simulate(session, name, lines, preamble=True):
     includes = [f".include {TOP}", f".include {LOAD}"] if preamble else []
     deck.write_text("\n".join([f"{name} block bench", f".include {session.header}", f".include {session.netlist}",
                                *includes, *lines, ".end", ""]))
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=session.folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.split("\n") if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {deck}: {errors[:2] or f'exit code {done.returncode}'}")
+    text = run_deck(deck)
     return {key.lower(): float(number) for key, number in PRINTED.findall(text)}
 
 

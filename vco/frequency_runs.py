@@ -77,6 +77,19 @@ def deck_body():
     return "\n".join(body)
 
 
+def simulate(deck):
+    """Run a deck in batch in its own folder, refuse any error, and return its log."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.split("\n") if ERROR_LINE.search(line)]
+    if done.returncode != 0 or errors:
+        raise RuntimeError(f"ngspice failed in {deck}: {errors[:2] or f'exit code {done.returncode}'}")
+    return text
+
+
 def run(session, points, name):
     """Simulate each point in one ngspice session and return its frequency in GHz."""
     control = [".control", "set num_threads=1", "set filetype=binary"]
@@ -89,13 +102,7 @@ def run(session, points, name):
     deck.write_text("\n".join([f"{name} frequency runs", f".include {session.header}", f".include {session.netlist}",
                                deck_body(), *control, ".end", ""]))
 
-    log = session.folder / f"{name}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=session.folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.split("\n") if ERROR_LINE.search(line)]
-    if done.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed in {deck}: {errors[:2] or f'exit code {done.returncode}'}")
+    simulate(deck)
 
     frequencies = []
     for index, point in enumerate(points):

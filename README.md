@@ -123,10 +123,13 @@ At the Q of 10 that the benches assume at every temperature, the least ratio at 
 
 The osc bench reads its frequency over the last 20 cycles before 250 ns from enable, and the frequency
 runs of the trim, bands and drift benches read theirs by 25 ns from a kick near the final swing. Once
-the tank swings, the varactors draw a gate current, about 0.3 uA a side at tt, code 7 and 1.2 V, from
-the gate-bias divider through the gate feeds and out through vtune. Through the divider's 62 kohm the
-gate bias then sinks by up to 30 mV with a time constant near 1 us, and in the steep part of the C-V
-the frequency follows. `make settle` runs the macro for 4 us from enable with the core extracted, and
+the tank swings, a mean current of about 0.3 uA a side at tt, code 7 and 1.2 V flows from the
+gate-bias divider through the gate feeds and the varactors and out through vtune. Through the
+divider's 62 kohm the gate bias then sinks by up to 30 mV with a time constant near 1 us, and in the
+steep part of the C-V the frequency follows. The current is rectified from the tank's common-mode
+second harmonic: the varactor block alone, driven by a pure differential sine of 0.54 V at 1.2 V,
+settles within 0.5 mV of the divider's level over 2 us, and with 50 mV of common-mode second harmonic
+added it settles 6 mV low (ngspice runs of the extracted block outside the benches). `make settle` runs the macro for 4 us from enable with the core extracted, and
 reads the frequency and the gate, gate-bias and tune means over 20 cycles before each time. The 50 ns
 window, the first with a settled swing, stands for the frequency runs.
 

@@ -149,3 +149,56 @@ pair's large-signal conductance no longer beat the tank's loss at the least ampl
 0.2 V. A crash catches no fault. The pair bench now starts at 0.1 V, the model marks a point that does
 not start as nan, and the model bench prints what it can, so the fault run ends with gm_ratio at 1.72
 and the transistors still oscillating.
+
+## Temperature drift, three attempts on the varactor gate bias
+
+The drift bench reads code 7 at 0.9 V from -40 to 125 C, against the specification's 1.5% (a stretch
+row). The model's split of it (`make drift-split`, extracted core) gives, at tt, 75.8 MHz of fall in
+all: the varactor's C-V 67.4 MHz, the pair's, tail's and buffer's capacitance at a fixed amplitude
+33.8 MHz, the smaller amplitude when hot 22.7 MHz back, the bank nothing. The varactor's threshold
+falls by about 1.5 mV/K, so with a fixed gate bias it inverts further when hot. Each attempt below
+moves the gate bias with temperature. They ran on the schematic (`--schematic --samples 0`), whose
+2vdd/9 divider reads 3.17% at tt, 3.57% at ss and 2.85% at ff_cold, in a branch of their own with the
+drift, split, varactor_cv, trim and osc benches. None was kept, and the row stays pending at 2.86%.
+
+- A diode-connected pfet_01v8 at the top of a five-segment divider raised the gate bias by 0.8 mV/K.
+  Drift 2.24%, 2.74% and 1.81%. The tap passed only 40% of the diode's slope, and the varactors'
+  oxide stress at ss, 1.98 V and -40 C rose by 34 mV.
+- A pfet diode and an nfet diode in series, with gbias at the nfet's source, raised it by 2.1 mV/K.
+  Drift 0.97%, 1.16% and 0.85%, so the row was met on the schematic, but the bias followed the supply
+  at 0.7 V/V and at 1.98 V and -40 C lay up to 80 mV lower, which raised the oxide stress there by
+  86 mV (2.153 V at ss), and the code-15 lower edge drifted most at 125 C instead of -40 C.
+- A long pfet whose Vsg a divider multiplies by 1.3 raised the bias by 1.9 mV/K while holding it at
+  0.44 V or more at 1.98 V and -40 C. Drift 1.12%, 1.31% and 0.93%, with less oxide stress than
+  2vdd/9 at ff_cold, tt and ss at 1.98 V and -40 C (1.991, 2.024 and 2.060 V on the schematic). The
+  bias must still rise 0.31 V to 125 C at 1.98 V, and the code-15 lower edge rises with it, so the
+  trim margin at tt fell from 19.7 to 8.3 MHz. Its sink mirror put 15.6 nV/rtHz on the gate bias at
+  1 MHz against 6.5, which would take the gates' FM term of the phase-noise estimate from -116.7 to
+  about -109 dBc/Hz, past the stretch limit by itself, and the block drew 10.9 uA instead of 5. Keeping it would also need the trim guards re-derived over the
+  corners, crossings and samples, the trim rerun there and the varactor redrawn.
+
+## Phase noise set by the tail's reference flicker
+
+The first Leeson estimate read -96.8 dBc/Hz at 1 MHz from 2.44 GHz at tt, against the specification's
+-110 (a stretch row). Its AM-to-FM term, -97.0 dBc/Hz, set it almost alone: the tail carried
+862 pA/rtHz at 1 MHz, 97.6% of it the reference device's flicker multiplied by the 45:1 mirror, and the
+model's df/dI_tail is -23 MHz/mA. The thermal, tune and gate terms come to -111.7 dBc/Hz together, so
+the tail had to reach about 100 pA/rtHz. Two attempts were made on the tail's schematic, with the pair,
+bank and varactors extracted.
+
+- The mirror gate was fed from the reference through 2.2 Mohm with 10.8 pF (a corner near 6 kHz), the
+  mirror, reference and sense went from 0.5 to 1 um fingers at the same W/L, which quarters the mirror's
+  own flicker power, and the cascode gate was fed through 440 kohm with 5.4 pF, because with the mirror
+  gate filtered, noise on the cascode gate reached the tail through the mirror's 1.1 mS output
+  conductance (203 pA/rtHz with the mirror filter alone). The cascode's turn-on gave a third of the
+  mirror's channel charge to the filtered gate, which held the tail 14% high for about 100 us, so a
+  90 um by 1 um nfet on the mirror gate, its source and drain on en_b, takes the charge back as en_b
+  falls. The estimate read -110.7 dBc/Hz with 83 pA/rtHz of tail noise, but the dummy carried the
+  mirror gate's ripple onto en_b, and the enable inverter read 1.981 V of oxide stress at ff_cold.
+  Not kept.
+- The dummy's source and drain were moved to a node of their own, fed from en_b through 10 kohm.
+  The ripple on en_b fell from 1.0 to 0.14 mV peak to peak and the enable inverter reads 1.980 V
+  again. The charge now comes back over about 8 ns, so the tail runs 4.3 to 4.6% above its final
+  current 10 ns after enable. Kept, and drawn: the tail grows from 81.4 x 41.8 um to 130.1 x 108.4 um
+  for nine 30 um MIMs and 2650 um of res_high_po. With it extracted, the model bench at tt reads
+  -110.4 dBc/Hz, with 84 pA/rtHz of tail noise.
