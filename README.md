@@ -21,7 +21,7 @@ band trim the macro covers 2.40 to 2.48 GHz over 1.62 to 1.98 V and -40 to 125 C
              |                          |
              +------ vco_pair ----------+             nfet_01v8, 2 x 321.6 um, 48 fingers of 6.7 um,
                          | tail                       both gate ends contacted
-                     vco_tail <-- iref (100 uA), en;  4.5 mA cascode mirror; nbias --> buffer sinks
+                     vco_tail <-- iref (100 uA), en;  4.5 mA cascode mirror, filtered gates; nbias --> buffer sinks
                          |
                         vss
 ```
@@ -32,63 +32,136 @@ buffer is not drawn yet, and the inductor lies outside the macro.
 ## Results
 
 Each row's worst figure over the locked corners (tt; ss at 1.62 V and 125 C; ss at 1.62 V and -40 C; ff
-at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from two runs of this revision
-on 2026-12-25:
+at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from runs of this revision on
+2026-12-25:
 
 - Extracted: `signoff run signoff/vco.toml`, the whole sign-off, with the pair, tail, bank and varactors
   drawn and extracted by Magic (capacitance, with the tank wiring's resistance in vco_top) and the
-  buffer from its schematic. It ends SIGNOFF OPEN, with only model_agreement open.
-- Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift --schematic`, the same benches on
-  the SPICE subcircuits in spice/, which hold none of the drawn blocks' wiring.
+  buffer from its schematic. With signoff/pending as it stands it ends SIGNOFF OPEN, with only the
+  stretch row temperature_drift missed, and both planted faults caught.
+- Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift model --schematic`, the same
+  benches on the SPICE subcircuits in spice/, which hold none of the drawn blocks' wiring.
+- Model: vco/model.py fed by its block benches on the extracted core, from the model bench of the
+  whole run (`python3 -m vco.agreement`), `make curves` (band overlap, the coverage after a trim on
+  model counts) and `make drift-split` (drift). A dash marks a row that the model does not give.
 
-| Row | Limit | Schematic | Extracted |
-|---|---|---|---|
-| function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.654 GHz, missed | 2.455 GHz |
-| tuning_coverage, margin after trim | at least 0 MHz | no code covers the band at ff_cold, missed; 19.7 MHz at tt | 22.7 MHz, ff_cold |
-| tuning_coverage_mismatch | at least 0 MHz | 18.2 MHz, sample 4 | 17.2 MHz, sample 8 |
-| band_overlap | at least 20% | 89.4%, ff_cold | 88.5%, ff_cold |
-| negative_conductance | at least 2.5 | 3.53, ss_hot, code 15, 1.5 V | 3.19, ss_hot, code 15, 1.5 V |
-| startup_time | at most 200 ns | 14.5 ns, ss_hot, code 15, 1.5 V | 15.1 ns, ss_hot, code 15, 1.5 V |
-| buffer_swing | at least 0.3 V | 1.28 V, ss_hot, code 15, 1.5 V | 1.25 V, ss_hot, code 15, 1.5 V |
-| function_mismatch, buffer swing | at least 0.3 V | 1.90 V, sample 4 | 1.79 V, sample 8 |
-| supply_current, tt | at most 10 mA | 6.27 mA, code 15, 1.5 V | 6.27 mA, code 15, 1.5 V |
-| oxide_voltage | at most 1.98 V | 2.013 V, missed, ff_cold, code 0, 0.3 V, varactor | 1.980 V, ff_cold, enable inverter at the supply |
-| tank_wiring_loss, own row | at least 1% | 3.79%, ff_cold, code 0, 0.3 V | 3.69%, ff_cold, code 0, 0.3 V |
-| model_agreement | at most 2% | not measured | not measured: the model is not built yet |
-| phase_noise (stretch) | at most -110 dBc/Hz | not measured | not measured: the model is not built yet |
-| temperature_drift (stretch) | at most 1.5% | 3.57%, missed, ss_hot | 2.86%, missed, ss_hot and ss_cold |
+| Row | Limit | Model | Schematic | Extracted |
+|---|---|---|---|---|
+| function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.461 GHz | 2.653 GHz, missed | 2.452 GHz |
+| tuning_coverage, margin after trim | at least 0 MHz | 9.5 MHz, ff_cold | no code covers the band at ff_cold, missed; 16.0 MHz at tt | 21.4 MHz, ff_cold |
+| tuning_coverage_mismatch | at least 0 MHz | - | 15.4 MHz, sample 4 | 31.2 MHz, sample 5 |
+| band_overlap | at least 20% | 89.3%, ss_cold and ff_cold | 89.3%, ff_cold | 88.5%, ff_cold |
+| negative_conductance | at least 2.5 | 3.08 (model_startup), ss_hot | 3.53, ss_hot, code 15, 1.5 V | 3.20, ss_hot, code 15, 1.5 V |
+| startup_time | at most 200 ns | - | 14.2 ns, ss_hot, code 15, 1.5 V | 14.9 ns, ss_hot, code 15, 1.5 V |
+| buffer_swing | at least 0.3 V | - | 1.31 V, ss_hot, code 15, 1.5 V | 1.28 V, ss_hot, code 15, 1.5 V |
+| function_mismatch, buffer swing | at least 0.3 V | - | 1.93 V, sample 4 | 1.85 V, sample 6 |
+| supply_current, tt | at most 10 mA | - | 6.28 mA, code 15, 1.5 V | 6.25 mA, code 15, 0.3 V |
+| oxide_voltage | at most 1.98 V | - | 2.009 V, missed, ff_cold, code 0, 0.3 V, varactor | 1.980 V, ff_cold, enable inverter at the supply |
+| tank_wiring_loss, own row | at least 1% | - | 3.79%, ff_cold, code 0, 0.3 V | 3.69%, ff_cold, code 0, 0.3 V |
+| model_agreement | at most 2% | - | 1.20%, tt | 0.84%, ss_cold |
+| model_startup, own row | at least 2.5 | - | 3.42, ss_hot | 3.08, ss_hot |
+| phase_noise (stretch), an estimate | at most -110 dBc/Hz | - | -109.6 dBc/Hz, missed | -110.4 dBc/Hz |
+| temperature_drift (stretch) | at most 1.5% | 3.31%, ss_hot and ss_cold | 3.49%, missed, ss_hot | 2.78%, missed, ss_hot and ss_cold |
 
 The circuit is centred on its extracted core. The drawn blocks add about 300 fF a side of wiring and
 gate capacitance that the schematic lacks, so on the schematic every band lies about 200 MHz higher,
 and the varactor gates, with less fixed capacitance beside them, swing further; the schematic column
 misses function_typical, tuning_coverage at ff_cold and oxide_voltage for that reason alone. The
-extracted column is the sign-off.
+extracted column is the sign-off. The model's coverage margin at ff_cold is smaller than the trim
+bench's because the model reads its band edges about 0.4% high, which the trim turns into a
+different code.
 
-The trim's aim of 20 MHz of coverage margin after extraction holds at every corner and at seven of the
-eight samples. At sample 8 the lower edge of code 10 limits it to 17.2 MHz, and the next code lies
-22 MHz higher, inside the lower guard. The limit is 0 MHz.
-
-The list signoff/pending, which CI prints, holds what is still open: model_agreement, the model's
-planted fault, the two stretch rows, the plan's Kvco budget (below), and two misses at crossings
-outside the locked corners, which the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V and 125 C (code 0,
-0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V and -40 C. The row
-tank_wiring_loss is the project's own. It holds the bank and varactor wiring resistance of vco_top in
-the tank loss that negative_conductance divides by.
+The list signoff/pending, which CI prints, holds what is still open: the stretch row
+temperature_drift, the plan's Kvco budget (below), and two misses at crossings outside the locked
+corners, which the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V
+and 125 C (code 0, 0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V
+and -40 C. The rows tank_wiring_loss and model_startup are the project's own. The first holds the
+bank and varactor wiring resistance of vco_top in the tank loss that negative_conductance divides by,
+and the second is the model row that the planted fault tail_half_units must fail.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above come from the extracted core at tt (27 C, 1.8 V), from `make plots`, which runs
 the frequency-run deck at 13 tuning voltages for five codes, each read by 25 ns from a kick near the
-final swing. The steep part of the inversion-mode varactor's C-V lies between 1.0 and 1.4 V. There
-|Kvco| reaches 595 MHz/V on code 0, 465 on code 7 and 399 on code 15, between 1.2 and 1.3 V, above the
-plan's budget of 450 MHz/V on codes 0 to 7; the specification sets no limit on it, and signoff/pending
-keeps it open. Between 1.0 and 1.4 V these early readings also lie up to 22 MHz above the settled
-frequency (see the settling below), so the steepest slope is read with that much error.
+final swing. The steep part of the inversion-mode varactor's C-V lies between 1.0 and 1.4 V. There the
+model bench gives |Kvco| up to 491 MHz/V at tt, 460 at ss_hot, 577 at ss_cold and 500 at ff_cold, each
+on code 0, above the plan's budget of 450 MHz/V; the specification sets no limit on it, and
+signoff/pending keeps it open. The record Tuning curves from the model (`make curves`) draws every
+code at each locked corner.
 
-The osc bench simulates the extracted core at 0.29 s per simulated ns (73 s of one ngspice thread for
-its 250 ns transient at tt, code 7, 1.2 V). The whole CI, `bash .ci/run` on a clean clone, took
-21 min 36 s on this machine's 8 cores (132 min of CPU time), against the 30 minutes that it aims at; its
-figures equal those of the table above.
+The osc bench simulates the extracted core at about 0.29 s per simulated ns. CLEAN_CLONE_CI
+
+## The model
+
+vco/model.py computes the oscillation from its blocks, one function an equation, citing Analysis of
+the Effects of Elements Parasite on Cross-Coupled Oscillator in Millimeter Wave Band for the gate
+resistance R_G = Rsh*Wf/(3*L*Nf) (a quarter of it with both gate ends contacted), the start-up
+condition gm = 1/ro + 1/(Q*L*w) + R_G*(Cgs + 2Cgd)^2*w^2 and the minimum inductance for each Q. Its
+parameters come from block benches (vco/blocks.py) that the model bench runs at each corner on the
+netlists that the transistor runs use, so the drawn blocks are characterised on their extraction:
+
+| Bench | What it gives |
+|---|---|
+| inductor | the tank half's series L and R at 2.44 GHz |
+| pair on its tail | Cgs, Cgd, Cdb, gm and ro of a pair device at its bias as port admittances, with the gates and the drains driven in turn; the side admittance of the pair, cross-coupled through vco_top's own gate resistors, and of the buffer into its load, under a differential sine of 0.1 to 0.8 V |
+| bank | the side admittance of codes 0, 1, 2, 4 and 8 under 0.3 to 0.7 V of swing, which add bit by bit because each bit is made of LSB units with their own bias |
+| varactor | the side admittance from 0 to 1.8 V of vtune and 0.3 to 0.75 V of swing, at the gate and tune means that charge balance gives |
+
+The oscillation is where the side's susceptance vanishes and the pair's large-signal conductance
+G_pair(A) meets the tank's G_tank(A). The pair's capacitance a side is 1.0 pF at its bias
+(Cgs + 4Cgd + Cdb) but 0.68 pF at 0.45 V of swing, which is why a small-signal model put the first
+band 190 MHz high. vco_top's wiring capacitors and resistors are read from its own file. The model
+evaluates 16 codes at 121 tuning points in 0.2 s; against the 25 ns transistor frequency runs of the
+same bench, about 8 s each, that is 1.1e-5 to 1.8e-5 of their time (model_time_ratio of the whole run).
+
+The model bench compares the model with the whole macro at codes 0, 7 and 15 and 0.9 V at each locked
+corner. The varactor gates and the tune node sit behind slow feeds, and their means shift once the tank
+swings, so the transistor runs start from the charge that the model's varactor bench found (an .ic on
+the gate bias, gates and tune node) and print the remaining drift of those nodes beside each frequency,
+46 mV/us at most at the compared points. model_agreement reads 0.49% at tt, 0.56% at ss_hot, 0.84% at
+ss_cold and 0.44% at ff_cold, and code 7 at 1.2 V, printed but not bound, 0.28 to 0.60%. The `make
+curves` spot check at five points a corner stays within 0.75%. The settled macro at tt, code 7, 1.2 V
+(`make settle`, 4 us, run before the tail's gate filters) runs 0.8% below the model, because the tank's
+common-mode second harmonic, which the pure sine of the block benches lacks, rectifies a current through
+the varactors that lowers the gate bias (see Settling of the varactor bias).
+
+The model also prints its start-up margin, gm_ratio, at code 15 and 1.5 V, which the project's row
+model_startup holds at 2.5 or more, and the least differential inductance that keeps that margin at
+Q 10: 0.81 nH at tt and 1.22 nH at ss_hot, against the 2.5 nH used. The planted fault tail_half_units
+draws the tail's output branch with half its units, in the subcircuit and the layout script together;
+the model's margin then falls to 1.72 at ss_hot while the transistors still oscillate at every
+compared point.
+
+### Phase noise
+
+The Leeson estimate (vco/leeson.py) is taken at the model's carrier at tt, code 8 and 1.198 V for
+2.44 GHz, with the model's amplitude (0.537 V a side) and loaded Q (8.62). It is an estimate, because
+ngspice has no periodic noise analysis. Its noise factor sums only the macro's own elements from
+ngspice's per-element .noise, with Rael and Abidi's pair and tail terms from Physical processes of
+phase noise in differential LC oscillators; the bench's own vtune feed is shorted.
+
+| Term at 1 MHz | dBc/Hz |
+|---|---|
+| tank, pair and tail (Leeson, noise factor 7.46) | -121.5 |
+| tune node, 2 kohm feed (Kvco -431 MHz/V) | -113.7 |
+| varactor gates in common mode (394 MHz/V) | -116.6 |
+| tail current, AM to FM (84 pA/rtHz, df/dI_tail -23.2 MHz/mA) | -117.2 |
+| total | -110.4 |
+
+The tail first carried 862 pA/rtHz at 1 MHz, the reference device's flicker through the 45:1 mirror,
+for -96.8 dBc/Hz in all; its mirror and cascode gates are now filtered (record Design failures). The
+vtune pin adds -130.5 dBc/Hz for each 1 nV/rtHz of noise on it at 1 MHz, falling 20 dB a decade, so a
+loop filter with 10 nV/rtHz at the pin would add as much as the macro itself. The estimate clears
+-110 dBc/Hz by only 0.4 dB.
+
+### Temperature drift
+
+`make drift-split` splits the drift bench's change from -40 to 125 C with the model, moving one
+block's data at a time from cold to hot at the cold amplitude. At tt the frequency falls 75.0 MHz:
+the varactor's C-V 67.3 MHz, the pair, tail and buffer 34.1 MHz, the bank nothing, and the smaller
+amplitude when hot gives 23.9 MHz back. The varactor's share is 88.6 to 91.8% at every locked corner.
+Three attempts on the varactor's gate bias are in the record
+Design failures; none was kept.
 
 ## Layout
 
@@ -123,15 +196,16 @@ At the Q of 10 that the benches assume at every temperature, the least ratio at 
 
 The osc bench reads its frequency over the last 20 cycles before 250 ns from enable, and the frequency
 runs of the trim, bands and drift benches read theirs by 25 ns from a kick near the final swing. Once
-the tank swings, a mean current of about 0.3 uA a side at tt, code 7 and 1.2 V flows from the
-gate-bias divider through the gate feeds and the varactors and out through vtune. Through the
-divider's 62 kohm the gate bias then sinks by up to 30 mV with a time constant near 1 us, and in the
-steep part of the C-V the frequency follows. The current is rectified from the tank's common-mode
-second harmonic: the varactor block alone, driven by a pure differential sine of 0.54 V at 1.2 V,
-settles within 0.5 mV of the divider's level over 2 us, and with 50 mV of common-mode second harmonic
-added it settles 6 mV low (ngspice runs of the extracted block outside the benches). `make settle` runs the macro for 4 us from enable with the core extracted, and
-reads the frequency and the gate, gate-bias and tune means over 20 cycles before each time. The 50 ns
-window, the first with a settled swing, stands for the frequency runs.
+the tank swings, a mean current of about 0.3 uA a side at tt, code 7 and 1.2 V flows from the gate-bias
+divider through the gate feeds and the varactors and out through vtune. Through the divider's 62 kohm
+the gate bias then sinks by up to 30 mV with a time constant near 1 us, and in the steep part of the C-V
+the frequency follows. The current is rectified from the tank's common-mode second harmonic: the
+varactor block alone, driven by a pure differential sine of 0.54 V at 1.2 V, settles within 0.5 mV of
+the divider's level over 2 us, and with 50 mV of common-mode second harmonic added it settles 6 mV low
+(ngspice runs of the extracted block outside the benches). `make settle` runs the macro for 4 us from
+enable with the core extracted, and reads the frequency and the gate, gate-bias and tune means over 20
+cycles before each time. The 50 ns window, the first with a settled swing, stands for the frequency
+runs.
 
 | Case, code 7 | Settled, at 4 us | 250 ns from settled | 50 ns from settled | Bias change over the last 500 ns |
 |---|---|---|---|---|
@@ -177,7 +251,7 @@ feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schemat
 | vss | ground | 0 V | |
 | en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
 | iref | input | 100 uA sunk | reference current from the chip's bias |
-| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 2 kohm and 2.1 pF inside; sources the varactors' gate current, about 0.7 uA at tt, code 7 and 1.2 V |
+| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 2 kohm and 2.1 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -130.5 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
 | b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 
@@ -226,6 +300,9 @@ Other targets:
 | `make inductor-q` | the least inductor Q for start-up at ss_hot |
 | `make noise` | tuning-port and gate noise at tt |
 | `make settle` | 4 us runs from enable, against the CI figures |
+| `make curves` | the model's tuning curves, Kvco and coverage at the locked corners, with a transistor spot check (record Tuning curves from the model) |
+| `make drift-split` | the model's split of the drift bench's change over temperature |
+| `make datasheet-records`, `make datasheet` | the phase-noise and supply records at tt, then the datasheet and its curves in doc/ |
 
 Of these, only gds and extract run in CI; the records from crossings on are configured in
 tb/records.toml, on the netlists that signoff/vco.toml names.
@@ -237,7 +314,7 @@ tb/records.toml, on the netlists that signoff/vco.toml names.
 | spice/ | one subcircuit a block, and vco_top, the level above them |
 | layout/ | the gdstk scripts of the drawn blocks, the merge of extracted fingers and the pictures |
 | tb/ | osc, negr, the frequency-run deck, noise and settle, and records.toml for the runs outside CI; tb/block holds block benches, tb/load the divider input |
-| vco/ | sizing, measurements, trim, guards and the frequency runs |
+| vco/ | sizing, measurements, trim, guards, the frequency runs, the model and its block benches, the Leeson estimate and the datasheet |
 | signoff/ | the sign-off configurations of the macro and of each drawn block, the locked limits and the pending list |
 | tests/ | tests of the Python, their inputs in tests/cases and planted faults in tests/faults |
-| doc/ | the design review table, the record of the crossings, the design failures, curves and layout pictures |
+| doc/ | the datasheet, the design review table, the record of the crossings, the design failures, the model's curves, curves and layout pictures |

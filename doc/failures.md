@@ -153,9 +153,9 @@ and the transistors still oscillating.
 ## Temperature drift, three attempts on the varactor gate bias
 
 The drift bench reads code 7 at 0.9 V from -40 to 125 C, against the specification's 1.5% (a stretch
-row). The model's split of it (`make drift-split`, extracted core) gives, at tt, 75.8 MHz of fall in
-all: the varactor's C-V 67.4 MHz, the pair's, tail's and buffer's capacitance at a fixed amplitude
-33.8 MHz, the smaller amplitude when hot 22.7 MHz back, the bank nothing. The varactor's threshold
+row). The model's split of it (`make drift-split`, extracted core) gives, at tt, 75.0 MHz of fall in
+all: the varactor's C-V 67.3 MHz, the pair's, tail's and buffer's capacitance at a fixed amplitude
+34.1 MHz, the smaller amplitude when hot 23.9 MHz back, the bank nothing. The varactor's threshold
 falls by about 1.5 mV/K, so with a fixed gate bias it inverts further when hot. Each attempt below
 moves the gate bias with temperature. They ran on the schematic (`--schematic --samples 0`), whose
 2vdd/9 divider reads 3.17% at tt, 3.57% at ss and 2.85% at ff_cold, in a branch of their own with the
