@@ -256,7 +256,7 @@ nothing. Its findings are listed under their titles.
        (build = "make extract") and fails the project's row model_startup, the model's start-up margin
        of at least 2.5 at code 15 and 1.5 V.
      - The fault's run in ``signoff run signoff/vco.toml``. Run alone at ss_hot, the model's margin
-       falls from 3.07 to 1.72 while the three compared transistor runs still oscillate and agree with
+       falls from 3.08 to 1.72 while the three compared transistor runs still oscillate and agree with
        the model within 0.62%.
    * - varactor bias preset
      - The varactor gate is no port of its block, and a DC-point ac run misses the shift of the gate

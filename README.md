@@ -48,7 +48,7 @@ at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from runs 
 | Row | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
 | function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.461 GHz | 2.653 GHz, missed | 2.452 GHz |
-| tuning_coverage, margin after trim | at least 0 MHz | 9.5 MHz, ff_cold | no code covers the band at ff_cold, missed; 16.0 MHz at tt | 21.4 MHz, ff_cold |
+| tuning_coverage, margin after trim | at least 0 MHz | 9.4 MHz, ff_cold | no code covers the band at ff_cold, missed; 16.0 MHz at tt | 21.4 MHz, ff_cold |
 | tuning_coverage_mismatch | at least 0 MHz | - | 15.4 MHz, sample 4 | 31.2 MHz, sample 5 |
 | band_overlap | at least 20% | 89.3%, ss_cold and ff_cold | 89.3%, ff_cold | 88.5%, ff_cold |
 | negative_conductance | at least 2.5 | 3.08 (model_startup), ss_hot | 3.53, ss_hot, code 15, 1.5 V | 3.20, ss_hot, code 15, 1.5 V |
@@ -73,7 +73,7 @@ different code.
 
 The list signoff/pending, which CI prints, holds what is still open: the stretch row
 temperature_drift, the plan's Kvco budget (below), and two misses at crossings outside the locked
-corners, which the record Crossings gives in full: the varactors' oxide reaches 1.996 V at ss, 1.98 V
+corners, which the record Crossings gives in full: the varactors' oxide reaches 1.998 V at ss, 1.98 V
 and 125 C (code 0, 0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V
 and -40 C. The rows tank_wiring_loss and model_startup are the project's own. The first holds the
 bank and varactor wiring resistance of vco_top in the tank loss that negative_conductance divides by,
@@ -120,7 +120,7 @@ swings, so the transistor runs start from the charge that the model's varactor b
 the gate bias, gates and tune node) and print the remaining drift of those nodes beside each frequency,
 46 mV/us at most at the compared points. model_agreement reads 0.49% at tt, 0.56% at ss_hot, 0.84% at
 ss_cold and 0.44% at ff_cold, and code 7 at 1.2 V, printed but not bound, 0.28 to 0.60%. The `make
-curves` spot check at five points a corner stays within 0.75%. The settled macro at tt, code 7, 1.2 V
+curves` spot check at five points a corner stays within 0.84%. The settled macro at tt, code 7, 1.2 V
 (`make settle`, 4 us, run before the tail's gate filters) runs 0.8% below the model, because the tank's
 common-mode second harmonic, which the pure sine of the block benches lacks, rectifies a current through
 the varactors that lowers the gate bias (see Settling of the varactor bias).

@@ -83,3 +83,21 @@ corners, four process and passive crossings and the eight samples.
 
 No crossing became a corner of signoff/vco.toml: no transistor row other than the two above misses at
 any of them.
+
+## Tail with filtered gates
+
+The tail's mirror and cascode gates were later filtered for its 1 MHz noise (record Design failures).
+Its block bench and osc were then run again at the six crossings on 2026-12-25, with the new tail
+drawn and extracted (`signoff sim tb/records.toml tail` and `osc`, `--samples 0`). The trim, bands
+and negr benches and the other blocks' benches were not run again.
+
+| Row | Limit | Worst at a crossing | Where | Result |
+|---|---|---|---|---|
+| tail_current at 0.55 V (own) | 4.35 to 4.65 mA | 4.49 to 4.53 mA | ss_hot_high, tt_cold_high | met |
+| startup_time | at most 200 ns | 14.85 ns | ss_hot_high, code 15, 1.5 V | met |
+| buffer_swing | at least 0.3 V | 1.374 V | ss_hot_high, code 15, 1.5 V | met |
+| supply_current | at most 10 mA | 6.38 mA | ss_hot_high, code 15, 1.5 V | met |
+| oxide_voltage | at most 1.98 V | 1.998 V, missed | ss_hot_high, code 0, 0.3 V, varactor | missed |
+
+The oxide miss is the varactors' at code 0 and 0.3 V, as before: 1.998 V at ss_hot_high and 1.983 V at
+tt_cold_high. Every device of the tail and the enable inverter reads 1.980 V at the 1.98 V crossings.

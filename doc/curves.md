@@ -9,10 +9,10 @@ preset to the model's varactor balance as the model bench presets it.
 
 | Corner | Largest Kvco, 0.3 to 1.5 V | At | Trim code from model counts | Model coverage margin | Trim bench margin |
 |---|---|---|---|---|---|
-| tt | -493 MHz/V | code 0, 1.23 V | 10 | 21.2 MHz | 34.3 MHz |
-| ss_hot | -460 MHz/V | code 0, 1.03 V | 7 | 34.5 MHz | 30.9 MHz |
-| ss_cold | -581 MHz/V | code 0, 1.33 V | 7 | 34.5 MHz | 30.9 MHz |
-| ff_cold | -505 MHz/V | code 0, 1.35 V | 13 | 9.5 MHz | 22.7 MHz |
+| tt | -491 MHz/V | code 0, 1.23 V | 10 | 20.5 MHz | 32.0 MHz |
+| ss_hot | -460 MHz/V | code 0, 1.03 V | 7 | 35.1 MHz | 32.8 MHz |
+| ss_cold | -577 MHz/V | code 0, 1.33 V | 7 | 35.1 MHz | 32.8 MHz |
+| ff_cold | -500 MHz/V | code 0, 1.35 V | 13 | 9.4 MHz | 21.4 MHz |
 
 ## Spot check against the transistors
 
@@ -20,26 +20,26 @@ A point whose model frequency lies more than 2% from the transistors' is marked 
 
 | Corner | Code | vtune | Model | Transistors | Error | |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.3 V | 2788.9 MHz | 2779.6 MHz | +0.33% |  |
-| tt | 3 | 1.2 V | 2557.9 MHz | 2547.8 MHz | +0.40% |  |
-| tt | 7 | 0.9 V | 2560.4 MHz | 2549.4 MHz | +0.43% |  |
-| tt | 11 | 0.6 V | 2488.2 MHz | 2477.5 MHz | +0.43% |  |
-| tt | 15 | 1.5 V | 2199.9 MHz | 2199.2 MHz | +0.03% |  |
-| ss_hot | 0 | 0.3 V | 2743.8 MHz | 2735.4 MHz | +0.31% |  |
-| ss_hot | 3 | 1.2 V | 2427.3 MHz | 2415.3 MHz | +0.50% |  |
-| ss_hot | 7 | 0.9 V | 2444.9 MHz | 2432.3 MHz | +0.52% |  |
-| ss_hot | 11 | 0.6 V | 2409.9 MHz | 2398.2 MHz | +0.49% |  |
-| ss_hot | 15 | 1.5 V | 2103.5 MHz | 2105.2 MHz | -0.08% |  |
-| ss_cold | 0 | 0.3 V | 2758.4 MHz | 2742.0 MHz | +0.60% |  |
-| ss_cold | 3 | 1.2 V | 2555.1 MHz | 2548.9 MHz | +0.24% |  |
-| ss_cold | 7 | 0.9 V | 2528.6 MHz | 2509.8 MHz | +0.75% |  |
-| ss_cold | 11 | 0.6 V | 2430.5 MHz | 2415.7 MHz | +0.61% |  |
-| ss_cold | 15 | 1.5 V | 2127.9 MHz | 2129.7 MHz | -0.08% |  |
-| ff_cold | 0 | 0.3 V | 2828.5 MHz | 2820.8 MHz | +0.27% |  |
-| ff_cold | 3 | 1.2 V | 2668.4 MHz | 2667.5 MHz | +0.03% |  |
-| ff_cold | 7 | 0.9 V | 2636.8 MHz | 2626.5 MHz | +0.39% |  |
-| ff_cold | 11 | 0.6 V | 2553.6 MHz | 2544.7 MHz | +0.35% |  |
-| ff_cold | 15 | 1.5 V | 2304.8 MHz | 2300.5 MHz | +0.19% |  |
+| tt | 0 | 0.3 V | 2787.4 MHz | 2778.3 MHz | +0.33% |  |
+| tt | 3 | 1.2 V | 2556.9 MHz | 2546.4 MHz | +0.42% |  |
+| tt | 7 | 0.9 V | 2559.4 MHz | 2546.8 MHz | +0.49% |  |
+| tt | 11 | 0.6 V | 2487.6 MHz | 2474.8 MHz | +0.52% |  |
+| tt | 15 | 1.5 V | 2201.0 MHz | 2200.1 MHz | +0.04% |  |
+| ss_hot | 0 | 0.3 V | 2742.7 MHz | 2734.5 MHz | +0.30% |  |
+| ss_hot | 3 | 1.2 V | 2426.3 MHz | 2413.3 MHz | +0.54% |  |
+| ss_hot | 7 | 0.9 V | 2443.6 MHz | 2430.0 MHz | +0.56% |  |
+| ss_hot | 11 | 0.6 V | 2408.8 MHz | 2395.6 MHz | +0.55% |  |
+| ss_hot | 15 | 1.5 V | 2103.9 MHz | 2105.7 MHz | -0.08% |  |
+| ss_cold | 0 | 0.3 V | 2756.0 MHz | 2739.6 MHz | +0.60% |  |
+| ss_cold | 3 | 1.2 V | 2552.8 MHz | 2546.1 MHz | +0.26% |  |
+| ss_cold | 7 | 0.9 V | 2526.4 MHz | 2505.4 MHz | +0.84% |  |
+| ss_cold | 11 | 0.6 V | 2429.0 MHz | 2411.6 MHz | +0.72% |  |
+| ss_cold | 15 | 1.5 V | 2129.1 MHz | 2131.0 MHz | -0.09% |  |
+| ff_cold | 0 | 0.3 V | 2826.1 MHz | 2819.4 MHz | +0.24% |  |
+| ff_cold | 3 | 1.2 V | 2666.9 MHz | 2667.3 MHz | -0.01% |  |
+| ff_cold | 7 | 0.9 V | 2635.6 MHz | 2623.9 MHz | +0.44% |  |
+| ff_cold | 11 | 0.6 V | 2553.0 MHz | 2542.1 MHz | +0.43% |  |
+| ff_cold | 15 | 1.5 V | 2306.0 MHz | 2301.4 MHz | +0.20% |  |
 
 ![Model tuning curves](tuning_model.png)
 
