@@ -37,8 +37,8 @@ at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from runs 
 
 - Extracted: `signoff run signoff/vco.toml`, the whole sign-off, with the pair, tail, bank and varactors
   drawn and extracted by Magic (capacitance, with the tank wiring's resistance in vco_top) and the
-  buffer from its schematic. With signoff/pending as it stands it ends SIGNOFF OPEN, with only the
-  stretch row temperature_drift missed, and both planted faults caught.
+  buffer from its schematic. It ends SIGNOFF PASS, with both planted faults caught; the stretch row
+  temperature_drift is printed as missed and gates nothing.
 - Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift model --schematic`, the same
   benches on the SPICE subcircuits in spice/, which hold none of the drawn blocks' wiring.
 - Model: vco/model.py fed by its block benches on the extracted core, from the model bench of the
@@ -89,7 +89,12 @@ on code 0, above the plan's budget of 450 MHz/V; the specification sets no limit
 signoff/pending keeps it open. The record Tuning curves from the model (`make curves`) draws every
 code at each locked corner.
 
-The osc bench simulates the extracted core at about 0.29 s per simulated ns. CLEAN_CLONE_CI
+The osc bench simulates the extracted core at about 0.29 s per simulated ns. The whole CI, `bash
+.ci/run` on a clean clone of 36aa408 with HOME empty, took 29 min 9 s on this machine's 8 cores, while
+other runs shared them for its first minutes, against the 30 minutes that it aims at. Each
+configuration ended SIGNOFF PASS (vco, vco_pair, vco_tail, vco_bank and vco_varactor), and its
+figures equal those of the table above. The datasheet, doc/datasheet.md, is written by `make
+datasheet` from that run's folders, `make curves`, `make inductor-q` and `make datasheet-records`.
 
 ## The model
 
@@ -186,11 +191,12 @@ The pictures come from `make pictures`, which draws them from the built GDS.
 ## What the macro needs from its inductor
 
 The inductor is outside the macro. `make inductor-q` runs negr at ss_hot with the tank's Q swept from
-6 to 10, with the four core blocks extracted: negative_conductance holds its 2.5 down to a Q of 7.5 at
-2.44 GHz, where it reads 2.50 (2.51 at 7.55). The inductor must therefore hold a differential Q of at
-least 7.5 at 2.44 GHz and 125 C, which is at most 2.55 ohm of series resistance a half of 1.25 nH. A
-top-metal spiral whose resistance rises with a tc1 of 3.5e-3/K then needs a Q of at least 10.1 at 27 C.
-At the Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.19.
+6 to 10, with the four core blocks extracted: negative_conductance holds its 2.5 down to a Q of 7.49 at
+2.44 GHz (2.515 at 7.54). The inductor must therefore hold a differential Q of at least 7.5 at
+2.44 GHz and 125 C, which is at most 2.55 ohm of series resistance a half of 1.25 nH. A top-metal
+spiral whose resistance rises with a tc1 of 3.5e-3/K then needs a Q of at least 10.1 at 27 C. At the
+Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.20. The model's
+own least inductance for its start-up margin at Q 10 is 1.22 nH at ss_hot (see The model).
 
 ## Settling of the varactor bias
 
