@@ -141,7 +141,7 @@ by Magic, the others from the schematic.
        sizing case (16.4% of the inductor's on the schematic before the pair was drawn, 19.2% on the
        extracted core now), and the tables are swept at a source-to-bulk voltage of 0.5 V. The pair was
        widened to 321.6 um at 0.15 um on the 4.5 mA tail that the plan allows: negr read 3.22 on the
-       schematic before the pair was drawn, and reads 3.19 extracted in the whole run of this revision.
+       schematic before the pair was drawn, and reads 3.20 extracted in the whole run of this revision.
      - negative_conductance at every corner, and the sizing report's own comparison of the tables with
        negr.
    * - inductor Q over temperature
@@ -211,11 +211,10 @@ by Magic, the others from the schematic.
      - Six coupling MIMs of 16 um a side instead of four, and two fixed MIMs instead of fourteen,
        re-centred code 7 at 1.2 V on the extracted core, and the trim guards were taken again from it.
        In the whole run of this revision (``signoff run signoff/vco.toml``, extracted),
-       tuning_coverage reads 22.7 MHz at worst (ff_cold), tuning_coverage_mismatch 17.2 MHz (tt,
-       sample 8), band_overlap 88.5% and negative_conductance 3.19. The aim of 20 MHz holds at every
-       corner and at seven of the eight samples. At sample 8 the lower edge of code 10 limits it, and
-       the next code lies 22 MHz higher, inside the lower guard, so the aim is missed there by 2.8 MHz
-       while the limit of 0 is met.
+       tuning_coverage reads 21.4 MHz at worst (ff_cold), tuning_coverage_mismatch 31.2 MHz (tt,
+       sample 5), band_overlap 88.5% and negative_conductance 3.20, so the aim of 20 MHz holds at every
+       corner and sample. Before the tail's gates were filtered, which redraws the mismatch samples'
+       devices, sample 8 read 17.2 MHz there, limited by the lower edge of code 10.
      - tuning_coverage, tuning_coverage_mismatch and band_overlap with the four blocks extracted.
 
 Review of the model plan
