@@ -213,8 +213,8 @@ by Magic, the others from the schematic.
        In the whole run of this revision (``signoff run signoff/vco.toml``, extracted),
        tuning_coverage reads 21.4 MHz at worst (ff_cold), tuning_coverage_mismatch 31.2 MHz (tt,
        sample 5), band_overlap 88.5% and negative_conductance 3.20, so the aim of 20 MHz holds at every
-       corner and sample. Before the tail's gates were filtered, which redraws the mismatch samples'
-       devices, sample 8 read 17.2 MHz there, limited by the lower edge of code 10.
+       corner and sample. Before the tail's gates were filtered, sample 8 read 17.2 MHz there, limited
+       by the lower edge of code 10.
      - tuning_coverage, tuning_coverage_mismatch and band_overlap with the four blocks extracted.
 
 Review of the model plan
