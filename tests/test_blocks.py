@@ -24,7 +24,7 @@ def test_fundamental_of_a_known_signal():
     time = np.linspace(0, 10 / F, 20001)
     signal = 2 * np.cos(W * time) + 0.5 * np.sin(W * time) + 0.3 + 0.7 * np.cos(3 * W * time)
     assert blocks.fundamental(time, signal) == pytest.approx(2 - 0.5j, abs=1e-4)
-    assert blocks.mean(time, signal) == pytest.approx(0.3, abs=1e-4)
+    assert blocks.window_mean(time, signal, time[-1] - 4 / F) == pytest.approx(0.3, abs=1e-4)
 
 
 def test_fundamental_needs_enough_cycles():
@@ -89,7 +89,7 @@ def test_settled_mean_of_a_decaying_offset():
     time = np.linspace(0, 30 / F, 30001)
     signal = 0.3 + 16 * 2 ** (-time * F / 2) + 0.2 * np.sin(2 * W * time)
     assert blocks.settled_mean(time, signal) == pytest.approx(0.3, abs=1e-3)
-    assert blocks.settled_mean(time, signal) < blocks.mean(time, signal)
+    assert blocks.settled_mean(time, signal) < blocks.window_mean(time, signal, time[-1] - 4 / F)
 
     # a settled signal keeps its mean
     assert blocks.settled_mean(time, 0.3 + 0.2 * np.sin(W * time)) == pytest.approx(0.3, abs=1e-6)

@@ -152,36 +152,30 @@ def transient_control(runs, saves):
     return control + [".endc"]
 
 
-def fundamental(time, signal, frequency=DRIVE_FREQUENCY, cycles=MEASURE_CYCLES):
-    """Complex amplitude at the drive frequency over the last whole cycles, as 2/T times the integral of x*exp(-jwt)."""
-    period = 1 / frequency
-    end = time[-1]
-    start = end - cycles * period
+def window(time, signal, start, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
+    """The signal resampled evenly over whole cycles from start."""
     if start < time[0]:
         raise ValueError("the run is shorter than the measured cycles")
-    grid = np.linspace(start, end, cycles * 256 + 1)
-    values = np.interp(grid, time, signal)
-    return 2 / (end - start) * np.trapezoid(values * np.exp(-2j * np.pi * frequency * grid), grid)
+    grid = np.linspace(start, start + cycles / frequency, cycles * 256 + 1)
+    return grid, np.interp(grid, time, signal)
 
 
-def mean(time, signal, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
-    start = time[-1] - cycles / frequency
-    grid = np.linspace(start, time[-1], cycles * 256 + 1)
-    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (time[-1] - start))
+def window_mean(time, signal, start, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
+    grid, values = window(time, signal, start, cycles, frequency)
+    return float(np.trapezoid(values, grid) / (grid[-1] - grid[0]))
+
+
+def fundamental(time, signal, frequency=DRIVE_FREQUENCY, cycles=MEASURE_CYCLES):
+    """Complex amplitude at the drive frequency over the last whole cycles, as 2/T times the integral of x*exp(-jwt)."""
+    grid, values = window(time, signal, time[-1] - cycles / frequency, cycles, frequency)
+    return 2 / (grid[-1] - grid[0]) * np.trapezoid(values * np.exp(-2j * np.pi * frequency * grid), grid)
 
 
 def settled_mean(time, signal, cycles=MEASURE_CYCLES, frequency=DRIVE_FREQUENCY):
     """Mean that a geometrically settling signal tends to, from three successive windows of whole cycles
     at its end (Aitken's extrapolation), or the last window's mean once the windows agree."""
     period = cycles / frequency
-    end = time[-1]
-    windows = []
-    for start in (end - 3 * period, end - 2 * period, end - period):
-        if start < time[0]:
-            raise ValueError("the run is shorter than three measured windows")
-        grid = np.linspace(start, start + period, cycles * 256 + 1)
-        windows.append(float(np.trapezoid(np.interp(grid, time, signal), grid) / period))
-    first, second, third = windows
+    first, second, third = (window_mean(time, signal, time[-1] - count * period, cycles, frequency) for count in (3, 2, 1))
     curvature = first + third - 2 * second
     if abs(curvature) <= 1e-3 * max(abs(first - second), abs(second - third), 1e-30) or (first - second) * (second - third) <= 0:
         return third

@@ -92,6 +92,12 @@ def loaded_q(capacitance, conductance, w):
 
 # block data, interpolated
 
+def by_bits(at_code, code):
+    """A bank code's value from codes 0, 1, 2, 4 and 8, whose steps over code 0 add bit by bit."""
+    base = at_code(0)
+    return base + sum(((code >> bit) & 1) * (at_code(1 << bit) - base) for bit in range(4))
+
+
 class TankBlocks:
     """Side admittances of the blocks over amplitude, code and tuning voltage."""
 
@@ -142,17 +148,10 @@ class TankBlocks:
         return self._buffer(amplitude)
 
     def bank_at(self, code, amplitude):
-        code = np.asarray(code)
-        base = np.polyval(self._bank_fit[0], amplitude)
-        total = np.zeros(np.broadcast(code, amplitude).shape, complex) + base
-        for bit in range(4):
-            step = np.polyval(self._bank_fit[1 << bit], amplitude) - base
-            total = total + ((code >> bit) & 1) * step
-        return total
+        return by_bits(lambda measured: np.polyval(self._bank_fit[measured], amplitude), np.asarray(code))
 
     def bank_small(self, code):
-        small = self.bank.small_signal
-        return small[0] + sum(((code >> bit) & 1) * (small[1 << bit] - small[0]) for bit in range(4))
+        return by_bits(self.bank.small_signal.__getitem__, code)
 
     def _spline(self, splines, vtune, amplitude):
         vtune, amplitude = np.broadcast_arrays(np.asarray(vtune, float), np.asarray(amplitude, float))
