@@ -90,8 +90,8 @@ signoff/pending keeps it open. The record Tuning curves from the model (`make cu
 code at each locked corner.
 
 The osc bench simulates the extracted core at about 0.29 s per simulated ns. The whole CI, `bash
-.ci/run` on a clean clone of 36aa408 with HOME empty, took 29 min 9 s on this machine's 8 cores, while
-other runs shared them for its first minutes, against the 30 minutes that it aims at. Each
+.ci/run` on a clean clone of 637389f with HOME empty, took 25 min 58 s on this machine's 8 cores,
+against the 30 minutes that it aims at. Each
 configuration ended SIGNOFF PASS (vco, vco_pair, vco_tail, vco_bank and vco_varactor), and its
 figures equal those of the table above. The datasheet, doc/datasheet.md, is written by `make
 datasheet` from that run's folders, `make curves`, `make inductor-q` and `make datasheet-records`.
