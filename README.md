@@ -93,8 +93,9 @@ The osc bench simulates the extracted core at about 0.29 s per simulated ns. The
 .ci/run` on a clean clone of 637389f with HOME empty, took 25 min 58 s on this machine's 8 cores,
 against the 30 minutes that it aims at. Each
 configuration ended SIGNOFF PASS (vco, vco_pair, vco_tail, vco_bank and vco_varactor), and its
-figures equal those of the table above. The datasheet, doc/datasheet.md, is written by `make
-datasheet` from that run's folders, `make curves`, `make inductor-q` and `make datasheet-records`.
+figures equal those of the table above. The datasheet, doc/datasheet.md, is written by `make datasheet` from the
+folders of an earlier clean-clone CI run of this revision's circuit (36aa408, the same figures), `make
+curves`, `make inductor-q` and `make datasheet-records`.
 
 ## The model
 
