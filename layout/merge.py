@@ -17,8 +17,9 @@ def device_key(words):
     """Model, nets and sizes of a MOS card, with drain and source in a fixed order."""
     drain, gate, source, bulk, model = words[1:6]
     sizes = dict(word.split("=", 1) for word in words[6:])
-    if "m" in sizes:
-        raise ValueError(f"{words[0]} already has m={sizes['m']}")
+    for name in ("m", "mult"):
+        if name in sizes:
+            raise ValueError(f"{words[0]} already has {name}={sizes[name]}")
 
     # A MOS is symmetric, so a finger drawn the other way round joins its twins.
     if source < drain:
@@ -28,7 +29,7 @@ def device_key(words):
 
 
 def merge(text):
-    """The netlist with every set of identical parallel MOS fingers written once, with m."""
+    """The netlist with every set of identical parallel MOS fingers written once, with m and mult."""
     lines, counts, first = [], Counter(), {}
     for line in text.splitlines():
         words = line.split()
@@ -44,10 +45,12 @@ def merge(text):
         lines.append(line)
 
     # write each merged device where its first finger stood
+    # The kit's cards divide the mismatch sigma by sqrt(l*w*mult) and use mult nowhere else, so
+    # mult=count gives the merged device the mismatch of its whole area rather than of one finger.
     for number, (key, count) in enumerate(counts.items()):
         model, drain, gate, source, bulk, sizes = key
         values = " ".join(f"{name}={value}" for name, value in sizes)
-        lines[first[key]] = f"XM{number} {drain} {gate} {source} {bulk} {model} {values} m={count}"
+        lines[first[key]] = f"XM{number} {drain} {gate} {source} {bulk} {model} {values} m={count} mult={count}"
     return "\n".join(lines) + "\n", sum(counts.values()), len(counts)
 
 

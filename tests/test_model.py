@@ -78,7 +78,7 @@ def synthetic_tank(i_one=0.5e-3, capacitance=3.0e-12, loss=1.0e-3):
     wiring = SimpleNamespace(wire_capacitance={"c": ("tankp", 0.0)},
                              wire_resistance={f"rwire_{block}_p": ("tankp", block, 0.0) for block in ("pair", "bank", "varactor")})
     inductor = SimpleNamespace(l_half=1.25e-9, r_half=1e-9)
-    return model.TankBlocks({"inductor": inductor, "pair": pair, "bank": bank, "varactor": varactor, "wiring": wiring,
+    return model.TankBlocks({"inductor": inductor, "pair": {15: pair}, "bank": bank, "varactor": varactor, "wiring": wiring,
                              "drive_frequency": drive})
 
 
@@ -92,6 +92,24 @@ def test_oscillation_of_a_current_limited_pair():
 
     # half as much current again, half as much amplitude again
     assert model.oscillation(synthetic_tank(i_one=0.75e-3), [7], [0.9]).amplitude[0, 0] == pytest.approx(0.75, abs=0.003)
+
+
+def test_pair_current_follows_the_code():
+    # the pair measured at code 0 with 0.5 mA of I1 and at code 15 with 0.75 mA, 1 mS of loss:
+    # A is 0.5 V at code 0, 0.75 V at code 15 and 0.5 + 7/15*0.25 = 0.6167 V at code 7 in between
+    low, high = synthetic_tank(i_one=0.5e-3), synthetic_tank(i_one=0.75e-3)
+    tank = model.TankBlocks({**low.measured, "pair": {15: high.pair_for(15), 0: low.pair_for(15)}})
+    amplitude = model.oscillation(tank, [0, 7, 15], [0.9]).amplitude[:, 0]
+    assert amplitude == pytest.approx([0.5, 0.6167, 0.75], abs=0.003)
+
+    # in the other order of codes, the same
+    again = model.TankBlocks({**low.measured, "pair": {0: low.pair_for(15), 15: high.pair_for(15)}})
+    assert model.oscillation(again, [15, 7, 0], [0.9]).amplitude[:, 0] == pytest.approx([0.75, 0.6167, 0.5], abs=0.003)
+
+    with pytest.raises(KeyError):
+        tank.pair_for(7)
+    with pytest.raises(ValueError):
+        model.TankBlocks({**low.measured, "pair": {}})
 
 
 def test_oscillation_without_gain_has_no_figures():

@@ -24,6 +24,7 @@ CARRIER_HZ = 2.44e9
 CARRIER_VTUNE = 1.2
 NOISE_CORNER = "tt"
 REFERENCE_STEP = 1.02
+PAIR_CODES = (0, 7, 15)
 
 
 def worst_error(errors_pct):
@@ -40,10 +41,12 @@ def characterise(session):
     print("block benches", flush=True)
     measured["inductor"] = blocks.inductor_bench(session)
     print(f"  inductor half {measured['inductor'].l_half * 1e9:.4f} nH, {measured['inductor'].r_half:.3f} ohm", flush=True)
-    measured["pair"] = blocks.pair_bench(session, measured["wiring"])
-    pair = measured["pair"]
-    print(f"  pair on its tail: {pair.tail_current * 1e3:.3f} mA a device, gm {pair.gm * 1e3:.2f} mS, ro {1 / pair.gds:.0f} ohm, "
-          f"Cgs {pair.cgs * 1e15:.1f} fF, Cgd {pair.cgd * 1e15:.1f} fF, Cdb {pair.cdb * 1e15:.1f} fF", flush=True)
+    measured["pair"] = {}
+    for code in PAIR_CODES:
+        pair = measured["pair"][code] = blocks.pair_bench(session, measured["wiring"], code=code)
+        print(f"  pair on its tail at code {code}: {pair.tail_current * 1e3:.3f} mA a device, gm {pair.gm * 1e3:.2f} mS, "
+              f"ro {1 / pair.gds:.0f} ohm, Cgs {pair.cgs * 1e15:.1f} fF, Cgd {pair.cgd * 1e15:.1f} fF, Cdb {pair.cdb * 1e15:.1f} fF",
+              flush=True)
     measured["bank"] = blocks.bank_bench(session)
     print(f"  bank codes {', '.join(map(str, measured['bank'].codes))}", flush=True)
     measured["varactor"] = blocks.varactor_bench(session)
@@ -118,18 +121,19 @@ def noise_point(session, tank, curves):
     dc_dvg = float(tank.gate_sensitivity_at(vtune, amplitude).imag) / tank.drive_w
     kvco_gate = -f0 / 2 * dc_dvg / capacitance
 
-    # df/dI_tail from the pair bench again at a 2% larger reference
-    stepped = blocks.pair_bench(session, tank.wiring, reference=100e-6 * REFERENCE_STEP)
-    other = model.TankBlocks({**tank.measured, "pair": stepped})
-    moved = model.oscillation(other, [code], [vtune])
-    dfdi = float((moved.frequency[0, 0] - f0) / (2 * (stepped.tail_current - tank.pair.tail_current)))
+    # df/dI_tail from the pair bench at the carrier's code, and again at a 2% larger reference
+    here = blocks.pair_bench(session, tank.wiring, code=code)
+    stepped = blocks.pair_bench(session, tank.wiring, reference=100e-6 * REFERENCE_STEP, code=code)
+    base, moved = (model.oscillation(model.TankBlocks({**tank.measured, "pair": {code: pair}}), [code], [vtune])
+                   for pair in (here, stepped))
+    dfdi = float((moved.frequency[0, 0] - base.frequency[0, 0]) / (2 * (stepped.tail_current - here.tail_current)))
 
     print(f"  carrier {f0 / 1e9:.4f} GHz at code {code}, {vtune:.3f} V: A {amplitude:.3f} V a side, "
           f"Q_L {model.loaded_q(capacitance, loss, 2 * np.pi * f0):.2f}, Kvco {kvco_tune / 1e6:.1f} MHz/V, "
           f"gate {kvco_gate / 1e6:.1f} MHz/V, df/dI_tail {dfdi / 1e9:.2f} MHz/mA", flush=True)
     return leeson.NoisePoint(code=code, vtune=round(vtune, 4), f0_hz=f0, amplitude_side_peak_v=amplitude,
                              r_parallel_diff_ohm=2 / loss, q_loaded=model.loaded_q(capacitance, loss, 2 * np.pi * f0),
-                             tail_current_a=2 * tank.pair.tail_current, kvco_tune_hz_per_v=kvco_tune,
+                             tail_current_a=2 * here.tail_current, kvco_tune_hz_per_v=kvco_tune,
                              kvco_gate_hz_per_v=kvco_gate, dfdi_tail_hz_per_a=dfdi)
 
 

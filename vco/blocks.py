@@ -233,18 +233,25 @@ class Pair:
     buffer_small_signal: complex
 
 
-def active_common(reference):
+def band_bits(code):
+    """Sources of the band bits b0 to b3 at a code, as the chip's logic drives them."""
+    if not 0 <= code <= 15:
+        raise ValueError(f"band code {code} is outside 0 to 15")
+    return [f"Vb{bit} b{bit} 0 {{{'vdd' if (code >> bit) & 1 else '0'}}}" for bit in range(4)]
+
+
+def active_common(reference, code=15):
     return ["Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Iref vdd iref {reference:g}", "Rref vdd iref 1meg",
-            "Ven en_source 0 {vdd}", "Ren en_source en 1k",
-            "Xtail tail nbias iref en vdd vss vco_tail",
+            "Ven en_source 0 {vdd}", "Ren en_source en 1k", *band_bits(code),
+            "Xtail tail nbias iref en b0 b1 b2 b3 vdd vss vco_tail",
             "Xbuffer tankp tankn outp outn nbias vdd vss vco_buffer", "Xload outp outn vss divider_input"]
 
 
-def pair_bench(session, wiring, reference=100e-6):
+def pair_bench(session, wiring, reference=100e-6, code=15):
     w = 2 * np.pi * DRIVE_FREQUENCY
 
-    # small-signal values with the gates and drains driven in turn, the pair's source on the tail
-    lines = active_common(reference) + [
+    # small-signal values with the gates and drains driven in turn, the pair's source on the tail at the code's current
+    lines = active_common(reference, code) + [
         ".param amp=0.4", *sine_drive("tankp", "tankn", "amp"),
         "Vdp pairp 0 dc {vdd} ac 0", "Vdn pairn 0 dc {vdd} ac 0 180",
         "Vgp gatep 0 dc {vdd} ac 0.5", "Vgn gaten 0 dc {vdd} ac 0.5 180",
@@ -261,19 +268,19 @@ def pair_bench(session, wiring, reference=100e-6):
         f"ac lin 1 {DRIVE_FREQUENCY:g} {DRIVE_FREQUENCY:g}",
         "let ydd = -i(Vdp)/0.5", "let gds = real(ydd)", f"let cdrain = imag(ydd)/{w:.9g}", "print gds cdrain",
         ".endc"]
-    small = simulate(session, "pair_small", lines)
+    small = simulate(session, f"pair_small_code{code}", lines)
     cgd = printed(small, "cgd")
 
     # gate resistance as vco_top writes it, at the corner's poly sheet resistance
     poly_sheet = printed(small, "poly_sheet")
 
     # large-signal side admittances, the pair cross-coupled through vco_top's gate resistors
-    lines = active_common(reference) + [
+    lines = active_common(reference, code) + [
         ".param amp=0.4", *sine_drive("tankp", "tankn", "amp"), *sine_drive("pairp", "pairn", "amp"),
         *wiring.gate_cards, "Xpair pairp pairn gatep gaten tail vss vco_pair",
         *transient_control([{"amp": amplitude} for amplitude in AMPLITUDES],
                            ["i(Vpairp)", "i(Vpairn)", "i(Vtankp)", "i(Vtankn)"])]
-    simulate(session, "pair_swing", lines)
+    simulate(session, f"pair_swing_code{code}", lines)
     pair, buffer = [], []
     for index, amplitude in enumerate(AMPLITUDES):
         waves = run_raw(session, index)

@@ -92,6 +92,18 @@ def loaded_q(capacitance, conductance, w):
 
 # block data, interpolated
 
+def code_weights(measured_codes, code):
+    """Lagrange weights of the measured codes at a code, for a block whose bias follows the code."""
+    code = np.asarray(code, float)
+    weights = []
+    for index, here in enumerate(measured_codes):
+        weight = np.ones_like(code)
+        for other in measured_codes[:index] + measured_codes[index + 1:]:
+            weight = weight * (code - other) / (here - other)
+        weights.append(weight)
+    return weights
+
+
 def by_bits(at_code, code):
     """A bank code's value from codes 0, 1, 2, 4 and 8, whose steps over code 0 add bit by bit."""
     base = at_code(0)
@@ -104,17 +116,23 @@ class TankBlocks:
     def __init__(self, measured):
         self.measured = measured
         self.inductor = measured["inductor"]
-        self.pair = measured["pair"]
+        self.pairs = dict(sorted(measured["pair"].items()))
         self.bank = measured["bank"]
         self.varactor = measured["varactor"]
         self.wiring = measured["wiring"]
         self.drive_w = 2 * np.pi * measured["drive_frequency"]
 
-        amplitudes = np.array(self.pair.amplitudes)
-        self._pair = CubicSpline(amplitudes, np.array(self.pair.pair_admittance))
-        self._buffer = CubicSpline(amplitudes, np.array(self.pair.buffer_admittance))
-        if not (amplitudes[0] <= SOLVE_AMPLITUDES[0] and SOLVE_AMPLITUDES[-1] <= amplitudes[-1]):
-            raise ValueError("the pair bench does not cover the amplitudes that the model solves over")
+        # The tail current follows the band code, so the pair is measured at a few codes and
+        # interpolated between them.
+        if not self.pairs:
+            raise ValueError("the pair bench was run at no code")
+        self._pair, self._buffer = [], []
+        for pair in self.pairs.values():
+            amplitudes = np.array(pair.amplitudes)
+            if not (amplitudes[0] <= SOLVE_AMPLITUDES[0] and SOLVE_AMPLITUDES[-1] <= amplitudes[-1]):
+                raise ValueError("the pair bench does not cover the amplitudes that the model solves over")
+            self._pair.append(CubicSpline(amplitudes, np.array(pair.pair_admittance)))
+            self._buffer.append(CubicSpline(amplitudes, np.array(pair.buffer_admittance)))
 
         # Each bit is made of LSB units with their own bias, so the bits add.
         bank_amplitudes = np.array(self.bank.amplitudes)
@@ -141,11 +159,26 @@ class TankBlocks:
         resistance = {name: value for name, (_, _, value) in self.wiring.wire_resistance.items()}
         self.wire = {block: resistance[f"rwire_{block}_p"] for block in ("pair", "bank", "varactor")}
 
-    def pair_at(self, amplitude):
-        return self._pair(amplitude)
+    def _across_codes(self, splines, code, amplitude):
+        weights = code_weights(list(self.pairs), code)
+        return sum(weight * spline(amplitude) for weight, spline in zip(weights, splines))
 
-    def buffer_at(self, amplitude):
-        return self._buffer(amplitude)
+    def pair_at(self, code, amplitude):
+        return self._across_codes(self._pair, code, amplitude)
+
+    def buffer_at(self, code, amplitude):
+        return self._across_codes(self._buffer, code, amplitude)
+
+    def pair_for(self, code):
+        """The pair's own bench at a code it was measured at."""
+        if code not in self.pairs:
+            raise KeyError(f"the pair was measured at codes {sorted(self.pairs)}, not at {code}")
+        return self.pairs[code]
+
+    def tail_current_at(self, code):
+        """Current of one pair device at a code, from the codes measured."""
+        weights = code_weights(list(self.pairs), code)
+        return float(sum(weight * pair.tail_current for weight, pair in zip(weights, self.pairs.values())))
 
     def bank_at(self, code, amplitude):
         return by_bits(lambda measured: np.polyval(self._bank_fit[measured], amplitude), np.asarray(code))
@@ -197,8 +230,8 @@ class Measured:
 
 
 def measured_on(tank, code, vtune, amplitude):
-    return Measured(tank.pair_at(amplitude), tank.bank_at(code, amplitude), tank.varactor_at(vtune, amplitude),
-                    tank.buffer_at(amplitude))
+    return Measured(tank.pair_at(code, amplitude), tank.bank_at(code, amplitude), tank.varactor_at(vtune, amplitude),
+                    tank.buffer_at(code, amplitude))
 
 
 def block_sum(tank, measured, w, with_pair=True):
@@ -278,7 +311,7 @@ class StartUp:
 
 def startup(tank, code=STARTUP_CASE[0], vtune=STARTUP_CASE[1], quality=10.0, margin=2.5):
     """Margin of the start-up condition and the least inductance that keeps the margin, at one code and tuning voltage."""
-    pair, wiring = tank.pair, tank.wiring
+    pair, wiring = tank.pair_for(code), tank.wiring
     r_g = gate_resistance(pair.poly_sheet, wiring.pair_finger_width, wiring.pair_length, wiring.pair_fingers)
 
     # CL: every other block at small signal, with vco_top's wiring
