@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/vco.toml
 CORNER ?= tt
 
-.PHONY: all setup sizing gds extract pictures blocks plots osc negr trim bands drift test signoff check clean
+.PHONY: all setup sizing gds extract pictures blocks plots osc negr trim bands drift oxide test signoff check clean
 .PHONY: crossings guards inductor-q noise settle curves drift-split datasheet datasheet-records
 
 all: sizing test
@@ -30,7 +30,7 @@ plots: setup extract
 	signoff sim $(RECORDS) tuning --corner $(CORNER) --samples 0 --out build/tuning
 
 # one bench at one corner while designing
-osc negr trim bands drift: setup extract
+osc negr trim bands drift oxide: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # drawn core cells, written to build/gds
@@ -51,7 +51,10 @@ pictures: gds
 # records outside CI, each on the netlists that signoff/vco.toml names
 RECORDS = tb/records.toml
 CROSSINGS = ff_hot_low ss_cold_low ff_cold_high tt_hot_low ss_hot_high tt_cold_high
-LOCKED = tt ss_hot ss_cold ff_cold
+LOCKED := $(shell $(PYTHON) -m vco.kit --list)
+ifeq ($(LOCKED),)
+$(error no corners could be read from signoff/vco.limits.toml)
+endif
 space := $(subst ,, )
 comma := ,
 

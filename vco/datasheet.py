@@ -19,7 +19,6 @@ from vco import datasheet_curves, frequency_runs, kit, leeson, measure, raw, tri
 ROOT = kit.ROOT
 MACRO = "vco"
 DRAWN = ("vco_pair", "vco_tail", "vco_bank", "vco_varactor")
-LOCKED = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CONFIG = ROOT / "signoff" / "vco.toml"
 TOP = ROOT / "spice" / "vco_top.spice"
 STARTUP_POINT = "tt_code_7_vtune_1.2"
@@ -235,7 +234,8 @@ def spec_rows(config=CONFIG):
         rows[entry["name"]] = {"about": entry.get("about", entry["name"]), "figure": entry["figure"],
                                "stretch": bool(entry.get("stretch", False)), "unit": entry.get("unit", ""),
                                "limit": limit_text(bounds, entry.get("unit", "")),
-                               "locked": path.name.endswith(".limits.toml")}
+                               "locked": path.name.endswith(".limits.toml"),
+                               "corners": entry.get("corners"), "reason": entry.get("reason", "")}
     return rows
 
 
@@ -795,7 +795,7 @@ class Datasheet:
         coverage = ""
         if len(runs) > 1:
             corners = sorted(path.name for path in (runs[1].folder / "spec" / "model").iterdir() if path.is_dir())
-            if set(corners) != set(LOCKED):
+            if set(corners) != set(self.corners):
                 coverage = (f" The {runs[1].label} covers {' and '.join(corners)} only, so the rows taken from it give "
                             f"{'that corner' if len(corners) == 1 else 'those corners'} alone.")
 
@@ -815,6 +815,11 @@ class Datasheet:
 
         corners = [(corner.name, corner.process, f"{corner.vdd:g} V", f"{corner.temp:g} C", corner.res, corner.cap)
                    for corner in self.corners.values()]
+
+        # rows that the lock holds at fewer corners, with its reason
+        fewer = [f"The lock holds {name} at {joined(entry['corners'])} only, because {entry['reason']}."
+                 for name, entry in config_rows.items()
+                 if entry["corners"] and set(entry["corners"]) != set(self.corners) and name in rows]
         buffer_note = ""
         if any(run.schematic_blocks for run in runs):
             blocks = sorted({block for run in runs for block in run.schematic_blocks})
@@ -830,6 +835,7 @@ class Datasheet:
             "benches at each corner, with the extracted transistors. The phase-noise figure is a Leeson estimate from "
             ".noise at the DC point, because ngspice has no periodic noise analysis." + coverage,
             "",
+            *([" ".join(fewer), ""] if fewer else []),
             "The corners are these:", "",
             *table(("Corner", "Process", "vdd", "Temperature", "Resistors", "Capacitors"), corners),
         ]
@@ -870,7 +876,7 @@ class Datasheet:
         for name in CURVE_PICTURES:
             require(self.sources.out / name, "run make curves")
         rows = []
-        for corner in LOCKED:
+        for corner in self.corners:
             points = read_curves(curves / "spec" / "curves" / corner / "curves.csv")
             inside = [row for row in points if 0.3 - 1e-9 <= float(row["vtune_v"]) <= 1.5 + 1e-9]
             top = max(float(row["frequency_hz"]) for row in inside) / 1e6
@@ -1008,7 +1014,7 @@ class Datasheet:
     def temperature(self):
         run = self.signoff_run()
         drift, rows = {}, []
-        for corner in LOCKED:
+        for corner in kit.row_corners("temperature_drift"):
             path = run.folder / "spec" / "drift" / corner / "command.log"
             points, drift_pct = parse_drift_log(path)
             drift[corner] = points
@@ -1074,6 +1080,12 @@ class Datasheet:
             raise ValueError(f"the trim picks code {picked.code} from the counts of {relative(tester_log)}, the bench "
                              f"picked {bench_code:.0f}: the trim has changed since the run")
 
+        # the corners at which the lock holds the coverage
+        held = kit.row_corners("tuning_coverage")
+        missing = [corner for corner in held if not (run.folder / "spec" / "trim" / corner).is_dir()]
+        if missing:
+            raise MissingInput(f"the trim bench has not run at {joined(missing)} in {run.name()}")
+
         rows = []
         for folder in sorted((run.folder / "spec" / "trim").iterdir(), key=corner_order):
             if folder.is_dir():
@@ -1083,7 +1095,7 @@ class Datasheet:
                                for name, digits in (("code", 0), ("margin_mhz", 1), ("drift_low_mhz", 1),
                                                     ("drift_high_mhz", 1)))))
         example = [f"{code} {vtune} {counts[code][vtune]}" for code in (0, 1) for vtune in trim.VTUNES]
-        same = equal_corners({row[0]: row[1:] for row in rows if row[0] in LOCKED}, self.corners, ("vdd", "temp"))
+        same = equal_corners({row[0]: row[1:] for row in rows if row[0] in self.corners}, self.corners, ("vdd", "temp"))
         errors = [(condition, f"`{message}`") for condition, message in trim_messages()]
         return [
             f"You trim the band once on the tester, at {frequency_runs.TESTER_TEMP:g} C and "
@@ -1103,8 +1115,9 @@ class Datasheet:
             f"The first lines of the counts file that the tt run of the trim bench ({self.cite(run)}) gives are:", "",
             "```", *example, "```", "",
             f"From all 32 counts the trim picks code {picked.code}, with {picked.margin_low_mhz:.1f} MHz at the lower "
-            f"edge and {picked.margin_high_mhz:.1f} MHz at the upper. The trim bench picks a code in this way at each "
-            "corner and sample, and then runs it at the four supply and temperature extremes:", "",
+            f"edge and {picked.margin_high_mhz:.1f} MHz at the upper. The trim bench picks a code in this way at "
+            f"{joined(held)}, the corners at which the lock holds tuning_coverage, and at each sample, and then runs it "
+            "at the four supply and temperature extremes:", "",
             *table(("Corner", "Code", "Coverage margin (MHz)", "Lower edge rise (MHz)", "Upper edge fall (MHz)"), rows), "",
             *([same, ""] if same else []),
             "The trim prints `error: trim:` and the reason, and exits with 1, for a file that it can't use:", "",
@@ -1136,7 +1149,7 @@ class Datasheet:
             "and the inductor is outside the macro.", "",
             *table(("Block", "Size", "Area", "DRC", "LVS", "Sign-off"), sizes), "",
             "Each block's configuration holds one row of its own block bench, run at "
-            f"{joined(sorted(block_corners, key=lambda name: LOCKED.index(name) if name in LOCKED else len(LOCKED)))}:", "",
+            f"{joined(sorted(block_corners, key=corner_order))}:", "",
             *table(("Block", "Row", "Limit", "Worst", "Where", "Status, from", "Run"), block_rows), "",
             "The pin places below are the label origins in build/gds, measured from the lower-left corner of each "
             "block's bounding box, in um.", "",
@@ -1213,7 +1226,8 @@ def path_of(text):
 def corner_order(folder):
     """Locked corners in their order, then each one's samples by number."""
     corner, _, sample = Path(folder).name.partition("_sample_")
-    rank = LOCKED.index(corner) if corner in LOCKED else len(LOCKED)
+    locked = kit.names()
+    rank = locked.index(corner) if corner in locked else len(locked)
     return rank, corner, int(sample) if sample.isdigit() else 0
 
 

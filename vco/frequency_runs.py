@@ -62,16 +62,16 @@ def standalone_session(corner_name, runs):
     return Session(folder, header, netlist, corner.vdd, corner.temp)
 
 
-def deck_body():
-    """The deck of tb/freq.spice without its title and control block, with its includes made absolute."""
-    lines = DECK.read_text().split("\n")[1:]
+def deck_body(deck=DECK):
+    """A bench deck without its title and control block, with its includes made absolute."""
+    lines = Path(deck).read_text().split("\n")[1:]
     body, inside_control = [], False
     for line in lines:
         word = line.strip().lower()
         if word.startswith(".control"):
             inside_control = True
         if not inside_control and word != ".end":
-            body.append(kit.absolute_include(line, DECK.parent))
+            body.append(kit.absolute_include(line, Path(deck).parent))
         if word.startswith(".endc"):
             inside_control = False
     return "\n".join(body)

@@ -8,7 +8,6 @@ from pathlib import Path
 
 from vco import kit
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LENGTHS = (0.15, 0.18, 0.25, 0.5, 1.0)
 DRAIN_VOLTAGE = 0.9
 
@@ -143,7 +142,7 @@ def write_table(corner, rows, folder=TABLES):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sweep nfet_01v8 at the corners of the lock and write gm/ID tables.")
     parser.add_argument("--run-folder", default=str(TABLES / "run"), help="ngspice run folder")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=kit.names())
     arguments = parser.parse_args(argv)
 
     for corner in arguments.corners:

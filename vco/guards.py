@@ -6,9 +6,11 @@ import sys
 
 from vco import kit, trim
 
-# the trim bench sweeps supply and temperature itself, so only process and passives are new at the crossings
-RUNS = [("signoff/vco.toml", corner) for corner in ("tt", "ss_hot", "ss_cold", "ff_cold")]
-RUNS += [("tb/records.toml", corner) for corner in ("ff_hot_low", "ss_cold_low", "ff_cold_high", "ss_hot_high")]
+# The trim bench sweeps supply and temperature itself, so only process and passives are new at the
+# crossings. The lock's corners are those at which it holds tuning_coverage, and the samples those of
+# tuning_coverage_mismatch.
+CROSSINGS = ("ff_hot_low", "ss_cold_low", "ff_cold_high", "ss_hot_high")
+TYPICAL = "tt"
 FIGURE = re.compile(r"^(code|drift_low_mhz|drift_high_mhz|margin_mhz) = (\S+)$", re.MULTILINE)
 NAMES = ("code", "drift_low_mhz", "drift_high_mhz", "margin_mhz")
 
@@ -17,16 +19,30 @@ def folder(corner):
     return kit.ROOT / "build" / "guards" / corner
 
 
+def runs():
+    """Configuration and corner of each trim run, the lock's first."""
+    return ([("signoff/vco.toml", corner) for corner in kit.row_corners("tuning_coverage")]
+            + [("tb/records.toml", corner) for corner in CROSSINGS])
+
+
+def sample_count():
+    rows = [row for row in kit.lock().get("spec", []) if row["name"] == "tuning_coverage_mismatch"]
+    if len(rows) != 1:
+        raise ValueError("the lock has no row tuning_coverage_mismatch to take the sample count from")
+    return int(rows[0]["samples"])
+
+
 def start(config, corner):
     """Start the trim bench at one corner in a folder of its own, with the mismatch samples at tt only."""
-    samples = [] if corner == "tt" else ["--samples", "0"]
+    samples = [] if corner == TYPICAL else ["--samples", "0"]
     return subprocess.Popen(["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder(corner)), *samples],
                             cwd=kit.ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
 def trim_runs(corner):
     """Figures of each trim run of a finished bench, read from its runs' logs, as {label: {name: value}}."""
-    expected = [corner] + ([f"tt_sample_{sample}" for sample in range(1, 9)] if corner == "tt" else [])
+    samples = range(1, sample_count() + 1) if corner == TYPICAL else []
+    expected = [corner] + [f"{TYPICAL}_sample_{sample}" for sample in samples]
     runs = {}
     for label in expected:
         log = folder(corner) / "spec" / "trim" / label / "command.log"
@@ -43,12 +59,13 @@ def main(arguments):
     if arguments not in ([], ["--read"]):
         print("usage: python3 -m vco.guards [--read]", file=sys.stderr)
         return 2
+    chosen = runs()
     if not arguments:
-        running = [start(config, corner) for config, corner in RUNS]
+        running = [start(config, corner) for config, corner in chosen]
         for process in running:
             process.wait()
     rises, falls = {}, {}
-    for config, corner in RUNS:
+    for config, corner in chosen:
         print(f"trim at {corner} ({config})", flush=True)
         for label, figures in trim_runs(corner).items():
             print(f"  {label:24s} code {figures['code']:2.0f}  lower edge rises {figures['drift_low_mhz']:6.1f} MHz"

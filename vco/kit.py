@@ -1,7 +1,9 @@
 """Kit models and corners for the project's own ngspice runs."""
 
+import argparse
 import os
 import re
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -30,12 +32,37 @@ def combined_library():
     return library
 
 
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
+def lock(path=LIMITS):
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def corners(path=LIMITS):
+    """The lock's corners by name, in its order."""
+    table = lock(path)
+    if not table.get("corner"):
+        raise ValueError(f"{path} has no corners")
     return {entry["name"]: Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                                   entry.get("res", "typ"), entry.get("cap", "typ"))
             for entry in table["corner"]}
+
+
+def names(path=LIMITS):
+    return list(corners(path))
+
+
+def row_corners(row, path=LIMITS):
+    """The corners at which the lock holds a row: its own list, else every corner."""
+    table = lock(path)
+    every = names(path)
+    for spec in table.get("spec", []):
+        if spec["name"] == row:
+            held = list(spec.get("corners", every))
+            unknown = [name for name in held if name not in every]
+            if unknown:
+                raise ValueError(f"row {row} names corners that the lock lacks: {', '.join(unknown)}")
+            return held
+    raise ValueError(f"the lock has no row {row!r}")
 
 
 def corner(name):
@@ -77,3 +104,22 @@ def prepare_folder(folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Print the lock's corners, for the Makefile and scripts.")
+    wanted = parser.add_mutually_exclusive_group(required=True)
+    wanted.add_argument("--list", action="store_true", help="every corner of the lock")
+    wanted.add_argument("--row", help="the corners at which the lock holds this row")
+    options = parser.parse_args(arguments)
+    try:
+        chosen = row_corners(options.row) if options.row else names()
+    except (ValueError, OSError) as error:
+        print(f"error: kit: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(chosen))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -20,7 +20,6 @@ from vco.gmid import DRAIN_VOLTAGE, SOURCE_BULK_VOLTAGE, TABLES, diffusion
 REPORT = kit.ROOT / "vco" / "sizing.txt"
 SIZING_CORNER = "ss_hot"
 REFERENCE_CORNER = "tt"
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 FINGER_GRID = 0.01
 
 
@@ -254,7 +253,7 @@ def report(frame, tables, chosen, options):
         "",
         "  corner    Vgs V   gm mS  gds mS   gm/ID   Cgs fF  Cgd fF  Cdb fF  Cgs+4Cgd+Cdb fF  node fF",
     ]
-    for corner in CORNERS:
+    for corner in tables:
         figures = device_at(tables[corner], length, width, chosen["tail"] / 2)
         lines.append(f"  {corner:8s} {figures['vgs']:6.3f} {figures['gm'] * 1e3:7.2f} {figures['gds'] * 1e3:7.3f}"
                      f" {figures['gm'] / figures['id']:7.2f} {figures['cgs'] * 1e15:8.1f} {figures['cgd'] * 1e15:7.1f}"
@@ -345,7 +344,7 @@ def main(argv=None):
     frame = Frame(other_loss=other_loss, resonance=resonance, inductance_diff=arguments.inductance)
 
     print("reading gm/ID tables", file=sys.stderr, flush=True)
-    tables = {corner: read_table(corner) for corner in CORNERS}
+    tables = {corner: read_table(corner) for corner in kit.names()}
 
     print("sizing the pair at the sizing case", file=sys.stderr, flush=True)
     chosen, options = choose(frame, tables)

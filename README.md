@@ -243,6 +243,35 @@ constant to about 60 ns, but the 80 uA would take the supply current at tt past 
 its 3.9 kohm would put the gate bias's pole above 1 MHz, for about 8 nV/rtHz there against 6.3 now (an
 estimate from the divider's R and C). The circuit keeps its divider, and the distances above stand.
 
+## Oxide at the ends of the supply and temperature ranges
+
+The lock's row oxide_voltage reads each corner at its own supply and temperature. The varactors'
+gate-to-well voltage, (7/9)vdd plus the gate swing, is largest at 1.98 V, at either temperature end, so
+the project's own row oxide_range holds those cases at every corner's process and passives. Its
+command bench, `oxide` (vco/oxide.py on tb/oxide.spice), sets 1.98 V itself and runs -40 and 125 C, each
+at code 0 and 0.3 V and at code 15 and 1.5 V, in one ngspice session. Each run starts from the operating
+point with en high and a kick of about 1 V of differential swing, lasts 40 ns, and is read over its last
+20 ns by the oxide measurement of the osc bench. The corner list comes from the lock, as it does for the
+Makefile (`python3 -m vco.kit --list`) and the scripts in vco/.
+
+| Corner | Code 0, 0.3 V, -40 C | Code 15, 1.5 V, -40 C | Code 0, 0.3 V, 125 C | Code 15, 1.5 V, 125 C |
+|---|---|---|---|---|
+| ss_cold_high | 2.017 V, varactor | 1.980 V, enable inverter | 1.995 V, varactor | 1.980 V, enable inverter |
+| tt | 1.985 V, varactor | 1.980 V, enable inverter | 1.980 V, enable inverter | 1.980 V, enable inverter |
+
+These come from `signoff sim signoff/vco.toml oxide` at each corner, with the four core blocks
+extracted and the buffer from its schematic. The row misses at both, since the tail current does not
+yet follow the band code, and it is on the pending list. The other three corners were not run.
+
+At ss_cold_high, code 0 and 0.3 V, the osc bench reads 2.015 V at 250 ns from enable, 2 mV below the
+short run. The difference is the tail's filtered cascode gate, which in osc is still charging after
+enable (1.290 V at 250 ns against 1.344 V from the operating point), so osc draws 6.26 mA against
+6.33 mA and swings 10 mV less. Longer runs of the same deck at ss_cold_high (ngspice outside the
+benches) show that 40 ns is enough. At code 0, 0.3 V and -40 C, run for 150 ns, the reading is 2.017 V
+over every 20 ns window that ends at 30 ns or later. At code 15, 1.5 V and -40 C and at code 0, 0.3 V and
+125 C, run for 100 ns, the envelope moves by less than 0.3% after 10 ns and the reading does not change
+after 25 ns. A corner takes 58 s of one core, against 110 s for one 250 ns osc run.
+
 ## Noise at the tuning port
 
 `make noise` runs .noise at tt on the extracted core. At 1 MHz the tune node reads 6.8 nV/rtHz, a
@@ -265,11 +294,12 @@ feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schemat
 Trim the band once on the tester. Count the output divided by 16 in a 1 ms gate for every code at
 0.3 and 1.5 V, at 27 C and 1.8 V, and pass the counts to `python3 -m vco.trim COUNTS`. It prints the code
 whose worse edge margin is largest after a guard band for each edge: 74 MHz at the lower edge and
-19 MHz at the upper. `make guards` gives them: the trim bench at the four locked corners, the four
-process and passive crossings and the eight mismatch samples, with the four core blocks extracted,
-found the lower edge rising by up to 70.5 MHz (ss with resistors and capacitors high, to 1.98 V and
--40 C) and the upper edge falling by up to 15.0 MHz (tt, sample 8, to 1.62 V and 125 C), and each guard
-adds 4 MHz. With these guards the trim picks some codes differently, and in the whole run and the
+19 MHz at the upper. `make guards` gives them. It runs the trim bench at the locked corners that
+tuning_coverage is held at, the four process and passive crossings and the eight mismatch samples, with
+the four core blocks extracted. Its last run, made when the lock had four corners (ss_cold repeats the
+process and passives of ss_hot), found the lower edge rising by up to 70.5 MHz (ss with resistors and
+capacitors high, to 1.98 V and -40 C) and the upper edge falling by up to 15.0 MHz (tt, sample 8, to
+1.62 V and 125 C), and each guard adds 4 MHz. With these guards the trim picks some codes differently, and in the whole run and the
 crossings of this revision the lower edge rises by 70.4 MHz at most and the upper edge falls by 14.4 MHz
 at most.
 
@@ -300,7 +330,7 @@ Other targets:
 | `make pictures` | the layout pictures in doc/ |
 | `make sizing` | the gm/ID tables and vco/sizing.txt |
 | `make blocks` | the block benches in tb/block at `CORNER=tt` |
-| `make negr`, `trim`, `bands`, `drift` | one bench at `CORNER=tt` |
+| `make negr`, `trim`, `bands`, `drift`, `oxide` | one bench at `CORNER=tt` |
 | `make plots` | the tuning curves in doc/ |
 | `make crossings` | the block benches, osc, negr, trim and bands at six crossings of the ranges (record Crossings) |
 | `make guards` | the trim guards' drift over corners, crossings and samples |
