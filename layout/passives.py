@@ -19,6 +19,7 @@ METAL4_VIA3_ENCLOSURE = 0.065
 RESISTOR_HEAD = 2.08
 RESISTOR_CONTACT_LENGTH = 2.0
 RESISTOR_CONTACT_WIDTH = 0.19
+RESISTOR_CONTACT_PITCH = 0.36
 RESISTOR_SPACE = 0.25
 RPM_ENCLOSURE = 0.2
 RPM_MIN_WIDTH = 1.27
@@ -93,6 +94,15 @@ def cap_mim_m3_1(width, length):
     return Part(cell, {"top": tuple(snap(v) for v in top), "bottom": tuple(snap(v) for v in bottom)})
 
 
+def contact_offsets(width):
+    """Centres of a head's contact columns about the resistor's centre line.
+
+    The kit's model counts floor(0.5 + (w - 0.33)/0.36) columns, so a wide resistor gets as many.
+    """
+    count = max(1, math.floor(0.5 + (width - 0.33) / RESISTOR_CONTACT_PITCH))
+    return [snap((index - (count - 1) / 2) * RESISTOR_CONTACT_PITCH) for index in range(count)]
+
+
 @functools.lru_cache(maxsize=None)
 def res_high_po(width, length, segments=1, pitch=None):
     """A res_high_po of width and total length um, drawn as straight vertical segments in series.
@@ -126,9 +136,10 @@ def res_high_po(width, length, segments=1, pitch=None):
         box(cell, layers.POLY, x0, 0, x1, top)
         box(cell, layers.POLY_RES, x0, RESISTOR_HEAD, x1, RESISTOR_HEAD + body)
         middle = x0 + width / 2
+        half = RESISTOR_CONTACT_WIDTH / 2
         for y0 in (RESISTOR_HEAD - RESISTOR_CONTACT_LENGTH, top - RESISTOR_HEAD):
-            half = RESISTOR_CONTACT_WIDTH / 2
-            box(cell, layers.LICON, middle - half, y0, middle + half, y0 + RESISTOR_CONTACT_LENGTH)
+            for offset in contact_offsets(width):
+                box(cell, layers.LICON, middle + offset - half, y0, middle + offset + half, y0 + RESISTOR_CONTACT_LENGTH)
 
     # join the heads on li at alternate ends
     head = RESISTOR_HEAD + 0.08

@@ -34,12 +34,20 @@ BIAS_SIDE = 31.0
 DECOUPLING_SIDE = 16.1
 CAPM_GAP = 1.0
 
+# capacitor row under the substrate row, four slots about the array's centre line
+ROW_SIDE = 31.0
+ROW_SLOTS = ("tune", "tune", "gbias", "tune")
+ROW_TOP = -21.9
+ROW_STRAP = (8.0, 10.0)
+
 # resistors
 RESISTOR_WIDTH = 0.35
 DIVIDER_LENGTH = 39.2
 DIVIDER_SEGMENTS = 9
 DIVIDER_GBIAS_AFTER = 7
 FEED_LENGTH = 1.9
+TUNE_FEED_WIDTH = 1.41
+TUNE_FEED_LENGTH = 1.0
 DIVIDER_PITCH = 0.6
 
 # vertical buses (x0, x1) of the left half, mirrored on the right
@@ -255,15 +263,17 @@ def side_column(top, side):
 def resistors(top):
     """Gate bias divider, gate feeds and tune feed over a substrate row; the vtune and vss wires."""
     feed = res_high_po(RESISTOR_WIDTH, FEED_LENGTH)
+    tune_feed = res_high_po(TUNE_FEED_WIDTH, TUNE_FEED_LENGTH)
     segment = res_high_po(RESISTOR_WIDTH, DIVIDER_LENGTH)
-    middle = RESISTOR_WIDTH / 2
 
     # place the gate feeds under a gatep and a gaten bus, the tune feed under the left column
     feeds = {}
-    for name, x in (("gatep", sum(GATEP_BUS) / 2), ("gaten", ARRAY_WIDTH - sum(GATEN_BUS) / 2), ("tune", TUNE_FEED_X)):
-        origin = (x - middle, FEED_Y)
-        top.add(gdstk.Reference(feed.cell, origin))
-        feeds[name] = {port: moved(box, origin) for port, box in feed.ports.items()}
+    for name, x, part, width in (("gatep", sum(GATEP_BUS) / 2, feed, RESISTOR_WIDTH),
+                                 ("gaten", ARRAY_WIDTH - sum(GATEN_BUS) / 2, feed, RESISTOR_WIDTH),
+                                 ("tune", TUNE_FEED_X, tune_feed, TUNE_FEED_WIDTH)):
+        origin = (x - width / 2, FEED_Y)
+        top.add(gdstk.Reference(part.cell, origin))
+        feeds[name] = {port: moved(box, origin) for port, box in part.ports.items()}
 
     # tie the gate feeds to their bus above and to the gate bias line below
     for name in ("gatep", "gaten"):
@@ -322,6 +332,40 @@ def resistors(top):
     return vtune, row
 
 
+def capacitor_row(top):
+    """Tune and gate bias MIMs on one vss bottom plate under the substrate row."""
+    part = cap_mim_m3_1(ROW_SIDE, ROW_SIDE)
+    pitch = ROW_SIDE + CAPM_GAP
+    first = ARRAY_WIDTH / 2 - len(ROW_SLOTS) / 2 * pitch + CAPM_GAP / 2
+    bottom = ROW_TOP - ROW_SIDE
+
+    # place the MIMs
+    slots = []
+    for index, net in enumerate(ROW_SLOTS):
+        left = first + index * pitch
+        top.add(gdstk.Reference(part.cell, (left, bottom)))
+        slots.append((net, (left, bottom, left + ROW_SIDE, ROW_TOP)))
+
+    # share one bottom plate, joined to the substrate row along its length
+    rect(top, layers.MET3, VSS_DROP[0], bottom - 0.14, ARRAY_WIDTH - VSS_DROP[0], VSS_ROW[1])
+    for x in (slots[1][1][0], slots[2][1][2] - 2.0):
+        via_stack(top, (x, VSS_ROW[0], x + 2.0, VSS_ROW[1]), layers.MET1, layers.MET3)
+
+    # The outer slots reach the tune bar by the decoupling drops, the inner ones by their own straps.
+    reach = ROW_TOP - 1.0
+    for index, (net, box) in enumerate(slots):
+        flip = mirrored if box[0] > ARRAY_WIDTH / 2 else (lambda box: box)
+        if index in (0, len(slots) - 1):
+            if net != "tune":
+                raise ValueError("the outer slots of the capacitor row sit under the tune drops")
+            rect(top, layers.MET4, *flip((DECOUPLING_DROP[0], reach, DECOUPLING_DROP[1], TUNE_BAR[1])))
+            continue
+        line = TUNE_BAR if net == "tune" else GBIAS_LINE
+        strap = flip((ROW_STRAP[0], reach, ROW_STRAP[1], line[1]))
+        rect(top, layers.MET4, *strap)
+        via_stack(top, (strap[0], line[0], strap[2], line[1]), layers.MET3, layers.MET4)
+
+
 def pin(top, metal, name, box):
     label(top, metal, name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, box)
 
@@ -336,6 +380,7 @@ def draw():
     # run the tune bar under the array to both decoupling pairs
     rect(top, layers.MET3, TUNE_BAR_END, TUNE_BAR[0], ARRAY_WIDTH - TUNE_BAR_END, TUNE_BAR[1])
     vtune, row = resistors(top)
+    capacitor_row(top)
 
     # label the ports
     for name, strap in (("tankp", tankp), ("tankn", tankn)):

@@ -83,12 +83,15 @@ XRD6 divider5 divider6 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD7 divider6 gbias vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD8 gbias divider7 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XRD9 divider7 vss vss sky130_fd_pr__res_high_po w=0.35 l=39.2
-* 4 pF holds the divider's own noise near 6 nV/rtHz at 1 MHz. Once the tank swings, the gates draw
-* about 0.3 uA each (0.66 mV across a 2 kohm feed at tt in make settle), and through the divider's
-* 62 kohm gbias sinks by up to 30 mV with about 1 us. The overview pullrange-vco, section Settling of
-* the varactor bias, gives how far the figures of CI lie from settled.
+* 5.8 pF holds gbias near 5.5 nV/rtHz at 1 MHz. The divider still makes 86% of the gates' common-mode
+* noise there, but each added pF also lets more of the gate feeds' own noise reach the gates, so 8 pF
+* more would gain only 1.8 dB on the gates' FM term. Once the tank swings, the gates draw about 0.3 uA
+* each (0.66 mV across a 2 kohm feed at tt in make settle), and through the divider's 62 kohm gbias
+* sinks by up to 30 mV with about 1 us. The overview pullrange-vco, section Settling of the varactor
+* bias, gives how far the figures of CI lie from settled.
 XCB1 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCB2 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCB3 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * 2 kohm gate feeds
 * A feed either well below or well above the gate node's 5 to 8 pF at 1 MHz is quiet. At 2 kohm it loads
@@ -96,11 +99,16 @@ XCB2 gbias vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRGP gbias gatep vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 XRGN gbias gaten vss sky130_fd_pr__res_high_po w=0.35 l=1.9
 
-* tuning feed, 2 kohm and 2.1 pF, a pole at 38 MHz
-* 2.1 pF is still 16 ohm at the tank's second harmonic, so the loop filter sees a hundredth of it
-XRT vtune tune vss sky130_fd_pr__res_high_po w=0.35 l=1.9
+* tuning feed, 0.5 kohm and 7.9 pF, a pole at 40 MHz from the MIMs alone
+* The feed makes 2.9 nV/rtHz at the tune node, where the 0.35 x 1.9 um feed made 6.8. It is one
+* 1.41 um wide resistor, because at 0.35 um the contact heads alone come to about 0.7 kohm.
+* The MIMs are 4 ohm at the tank's second harmonic.
+XRT vtune tune vss sky130_fd_pr__res_high_po w=1.41 l=1.0
 XCD1 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 XCD2 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 XCD3 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
 XCD4 tune vss sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+XCD5 tune vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCD6 tune vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCD7 tune vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends vco_varactor

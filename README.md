@@ -13,7 +13,7 @@ band trim the macro covers 2.40 to 2.48 GHz over 1.62 to 1.98 V and -40 to 125 C
              +-------- vco_tank --------+            outside the macro: 2.5 nH differential, Q 10 in the benches
              |                          |
    tankp ----+---- vco_bank ------------+---- tankn   b3..b0, 83 fF MIM units on 18 um nfet switches
-             +---- vco_varactor --------+             vtune through 2 kohm; six 16 um coupling MIMs a side,
+             +---- vco_varactor --------+             vtune through 0.5 kohm, 7.9 pF; six 16 um coupling MIMs a side,
              |                          |             2760 um of pfet_01v8 a side, gates at 2vdd/9 through 2 kohm
              +---- vco_buffer ----------+ --> outp, outn --> divider input
              |                          |
@@ -74,7 +74,7 @@ different code.
 The list signoff/pending, which CI prints, holds what is still open: the stretch row
 temperature_drift, the plan's Kvco budget (below), and two misses at crossings outside the locked
 corners, which the record Crossings gives in full: the varactors' oxide reaches 1.998 V at ss, 1.98 V
-and 125 C (code 0, 0.3 V), and the varactor block's own Q row reads 287.7 against 290 at tt, 1.98 V
+and 125 C (code 0, 0.3 V), and the varactor block's own Q row reads 288.4 against 290 at tt, 1.98 V
 and -40 C. The rows tank_wiring_loss and model_startup are the project's own. The first holds the
 bank and varactor wiring resistance of vco_top in the tank loss that negative_conductance divides by,
 and the second is the model row that the planted fault tail_half_units must fail.
@@ -140,25 +140,30 @@ compared point.
 
 ### Phase noise
 
-The Leeson estimate (vco/leeson.py) is taken at the model's carrier at tt, code 8 and 1.198 V for
-2.44 GHz, with the model's amplitude (0.537 V a side) and loaded Q (8.62). It is an estimate, because
+The Leeson estimate (vco/leeson.py) is taken at the model's carrier at tt, code 8 and 1.195 V for
+2.44 GHz, with the model's amplitude (0.538 V a side) and loaded Q (8.63). It is an estimate, because
 ngspice has no periodic noise analysis. Its noise factor sums only the macro's own elements from
 ngspice's per-element .noise, with Rael and Abidi's pair and tail terms from Physical processes of
 phase noise in differential LC oscillators; the bench's own vtune feed is shorted.
 
+The figures below come from the model bench at tt alone (`signoff sim signoff/vco.toml model --corner
+tt --samples 0`), run after the tuning feed went to 0.5 kohm with 7.9 pF and the gate bias got a third
+MIM. The whole sign-off has not been rerun since, so the table of results still gives -110.4 dBc/Hz.
+
 | Term at 1 MHz | dBc/Hz |
 |---|---|
-| tank, pair and tail (Leeson, noise factor 7.46) | -121.5 |
-| tune node, 2 kohm feed (Kvco -431 MHz/V) | -113.7 |
-| varactor gates in common mode (394 MHz/V) | -116.6 |
-| tail current, AM to FM (84 pA/rtHz, df/dI_tail -23.2 MHz/mA) | -117.2 |
-| total | -110.4 |
+| tank, pair and tail (Leeson, noise factor 7.47) | -121.5 |
+| tune node, 0.5 kohm feed (Kvco -421 MHz/V) | -121.3 |
+| varactor gates in common mode (390 MHz/V) | -117.6 |
+| tail current, AM to FM (84 pA/rtHz, df/dI_tail -23.5 MHz/mA) | -117.1 |
+| total | -112.9 |
 
-The tail first carried 862 pA/rtHz at 1 MHz, the reference device's flicker through the 45:1 mirror,
-for -96.8 dBc/Hz in all; its mirror and cascode gates are now filtered (record Design failures). The
-vtune pin adds -130.5 dBc/Hz for each 1 nV/rtHz of noise on it at 1 MHz, falling 20 dB a decade, so a
-loop filter with 10 nV/rtHz at the pin would add as much as the macro itself. The estimate clears
--110 dBc/Hz by only 0.4 dB.
+With the 0.35 x 1.9 um tuning feed and 2.1 pF, the tune node gave -113.7 dBc/Hz and the gates -116.6,
+for -110.4 in all. The tail first carried 862 pA/rtHz at 1 MHz, the reference device's flicker
+through the 45:1 mirror, for -96.8 dBc/Hz in all; its mirror and cascode gates are now filtered
+(record Design failures). The vtune pin adds -130.5 dBc/Hz for each 1 nV/rtHz of noise on it at
+1 MHz, falling 20 dB a decade, so a loop filter with 10 nV/rtHz at the pin would add as much as the
+macro itself. The gates' term and the tail's now set the estimate, which clears -110 dBc/Hz by 2.9 dB.
 
 ### Temperature drift
 
@@ -175,6 +180,10 @@ Each core block is drawn by a short gdstk script in layout/ (`make gds`), on the
 GDS numbers, and signed off on its own by its configuration in signoff/: DRC in Magic and KLayout, LVS
 in Netgen, extraction, and one row of its block bench. Each ends SIGNOFF PASS in `signoff run
 signoff/CELL.toml` of this revision, run on its own and again in CI.
+The varactor block's row simulates the extraction with its identical fingers merged, which `make
+extract` writes (build/merged/vco_varactor.spice), as signoff/vco.toml does, so run `make extract`
+first. It gives the same path_q as the unmerged extraction to eight digits, in 5.9 s of CPU for its
+three corners against 605 s (`signoff sim` of the row on this machine, shared with other runs).
 The pictures come from `make pictures`, which draws them from the built GDS.
 
 | Block | Size | Matching |
@@ -182,7 +191,7 @@ The pictures come from `make pictures`, which draws them from the built GDS.
 | vco_pair | 27.4 x 26.7 um | ABBA fingers with end dummies, both gate ends contacted, mirrored drain and cross-coupling wires |
 | vco_tail | 130.1 x 108.4 um | reference among the mirror's units, with dummies, and the gate filter capacitors in a band under the mirror |
 | vco_bank | 210.4 x 68.7 um | halves mirrored about the switch row, each bit made of LSB units |
-| vco_varactor | 137.8 x 128.1 um | both sides interleaved in one n-well, mirrored coupling MIMs |
+| vco_varactor | 137.8 x 160.1 um | both sides interleaved in one n-well, mirrored coupling MIMs, tune and gate-bias MIMs in a row under the resistors |
 
 ![vco_pair](doc/layout_vco_pair.png)
 ![vco_tail](doc/layout_vco_tail.png)
@@ -228,9 +237,13 @@ runs.
 | tt, 1.5 V | 2351.6 MHz | +0.6 MHz | +0.6 MHz | 0.07 mV |
 
 Over the last 500 ns of every run the gate, gate-bias and tune means move by less than 1 mV, so the
-settled column is read on a settled bias. What this means for the figures of CI:
+settled column is read on a settled bias. The table was run before the tuning feed went to 0.5 kohm
+with 7.9 pF and the gate bias to 5.8 pF. Since then only the case at tt and 1.2 V was rerun
+(`signoff sim tb/records.toml settle --corner tt --at vtune=1.2`): it settles at 2447.6 MHz, reads
+7.7 MHz above that at 250 ns and 11.8 MHz at 50 ns, and its bias moves 0.30 mV over the last 500 ns.
+What the table means for the figures of CI:
 
-- function_typical reads 2.455 GHz at 250 ns and settles at 2.441 GHz at tt, still inside 2.40 to
+- function_typical reads 2.455 GHz at 250 ns and settles at 2.448 GHz at tt, still inside 2.40 to
   2.48 GHz.
 - The trim, tuning_coverage and band_overlap rest on the band edges at 0.3 and 1.5 V, where the C-V is
   flat and the bias moves by 2.5 mV at most: their early readings lie within 0.6 MHz of settled at tt.
@@ -240,15 +253,27 @@ settled column is read on a settled bias. What this means for the figures of CI:
 
 The settling comes from the divider's impedance. Sixteen times its current would bring the time
 constant to about 60 ns, but the 80 uA would take the supply current at tt past the plan's 6.3 mA, and
-its 3.9 kohm would put the gate bias's pole above 1 MHz, for about 8 nV/rtHz there against 6.3 now (an
-estimate from the divider's R and C). The circuit keeps its divider, and the distances above stand.
+its 3.9 kohm would put the gate bias's pole above 1 MHz, for about 8 nV/rtHz there against 6.3 (an
+estimate from the divider's R and C, made with 3.9 pF on the gate bias). The circuit keeps its divider, and the distances above stand.
 
 ## Noise at the tuning port
 
-`make noise` runs .noise at tt on the extracted core. At 1 MHz the tune node reads 6.8 nV/rtHz, a
-varactor gate 7.2, the difference of the two gates 9.7 and the gate bias 6.3 nV/rtHz. Before the tuning
-feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schematic read 12.9, 9.9,
-13.6 and 25.4 nV/rtHz there.
+`make noise` runs .noise at tt on the extracted core. At 1 MHz the tune node reads 2.9 nV/rtHz, a
+varactor gate 6.8, the difference of the two gates 9.7 and the gate bias 5.5 nV/rtHz.
+
+| Revision of the feeds | Tune node | Gate | Gate difference | Gate bias |
+|---|---|---|---|---|
+| 20 kohm tuning feed, undecoupled divider (schematic) | 12.9 | 9.9 | 13.6 | 25.4 |
+| 0.35 x 1.9 um tuning feed with 2.1 pF, 3.9 pF on the gate bias | 6.8 | 7.2 | 9.7 | 6.3 |
+| 0.5 kohm tuning feed with 7.9 pF, 5.8 pF on the gate bias | 2.9 | 6.8 | 9.7 | 5.5 |
+
+The gate feeds, 0.35 x 1.9 um like the earlier tuning feed, are called 2 kohm in this document and
+read 2.85 kohm at tt in the kit's model, heads included. In the per-element .noise of the Leeson
+estimate, 86% of the gates' common-mode noise at 1 MHz comes from the gate-bias divider, mostly from
+its two segments under the tap, 13% from the gate feeds and 1% from the tuning feed. More capacitance
+on the gate bias lowers the divider's share but passes more of each gate feed's noise to its gate
+(record Design failures), and shorter gate feeds would load the varactor path, whose loss they
+mostly set.
 
 ## Using the macro
 
@@ -258,7 +283,7 @@ feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schemat
 | vss | ground | 0 V | |
 | en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
 | iref | input | 100 uA sunk | reference current from the chip's bias |
-| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 2 kohm and 2.1 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -130.5 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
+| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 0.5 kohm and 7.9 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -130.5 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
 | b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 

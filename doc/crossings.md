@@ -34,7 +34,9 @@ The varactor path's Q at 1.5 V is lowest where the gates sit least far into inve
 typical transistors the pfet threshold is highest. The row is the block's share of the tank loss, set for
 start-up at ss and 125 C, where it reads 327 at the crossing ss_hot_high. At tt_cold_high the pair's gm
 is 39 mS and negr's ratio at code 15 and 1.5 V is 4.85, so the 1% shortfall costs no start-up margin.
-It is written down here as a miss and not mended.
+It is written down here as a miss and not mended. With the 0.5 kohm tuning feed that came after this
+run, the row reads 288.4 at tt_cold_high and negr's ratio 4.86 (`signoff sim tb/records.toml
+varactor_cv --corner tt_cold_high --samples 0`, and the same for negr).
 
 ## Whole macro
 

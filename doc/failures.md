@@ -202,3 +202,17 @@ bank and varactors extracted.
   current 10 ns after enable. Kept, and drawn: the tail grows from 81.4 x 41.8 um to 130.1 x 108.4 um
   for nine 30 um MIMs and 2650 um of res_high_po. With it extracted, the model bench at tt reads
   -110.4 dBc/Hz, with 84 pA/rtHz of tail noise.
+
+## Gate-bias decoupling short of 2 dB on the gates' FM term
+
+The gates' term of the Leeson estimate was to fall by 2 dB along with the tuning feed's. At tt on the
+extracted core (`python3 -m vco.leeson`, with its made-up model inputs) it read -115.4 dBc/Hz at
+1 MHz, and ngspice's per-element noise put 86% of the gates' common-mode noise in the gate-bias
+divider, most of it from the two segments under the tap, 7% in the gate feeds and 7% in the tuning
+feed. With the 0.5 kohm tuning feed in place, one, two, four and eight more 31 um MIMs on gbias (1.9 to
+15.5 pF) took the term down by only 0.6, 1.2, 1.8 and 2.3 dB, in runs of the extracted netlist with the
+MIMs added. A stiffer gbias passes more of each gate feed's own noise to its gate, so the feeds' share
+rose from 7% to 57% with eight MIMs. Shorter gate feeds would be quieter, but they set most of the
+varactor path's loss. At 1.0 um instead of 1.9 um, path_q at 1.5 V fell from 299 to 219 at ff_cold in
+the varactor_cv deck. One 1.94 pF unit was kept, in the free slot of the new tune capacitor row, and
+the term now reads -116.4 dBc/Hz, 1.0 dB below where it started.
