@@ -7,11 +7,11 @@ from layout.devices import SD_WIDTH, cuts, grow, label, mosfet, rect, tap, tap_r
 from layout.passives import CAPM_METAL3_ENCLOSURE, cap_mim_m3_1, res_high_po
 
 # devices as (finger width, length, fingers)
-REFERENCE = (5.0, 1.0, 2)
+REFERENCE = (7.0, 1.4, 2)
 REFERENCE_CASCODE = (2.0, 0.15, 2)
-MIRROR = (5.0, 1.0, 90)
-CASCODE = (2.0, 0.15, 90)
-SENSE = (5.0, 1.0, 1)
+MIRROR = (7.0, 1.4)
+CASCODE = (2.0, 0.15)
+SENSE = (7.0, 1.4, 1)
 PFET_DIODE = (2.0, 0.5, 8)
 PFET_CASCODE_BIAS = (2.0, 0.5, 4)
 CASCODE_DIODE = (0.5, 1.2, 1)
@@ -24,19 +24,38 @@ INVERTER_N = (1.0, 0.15, 1)
 GATE_SWITCH_N = (5.0, 0.15, 2)
 GATE_SWITCH_P = (5.0, 0.15, 4)
 CASCODE_OFF = (1.0, 0.15, 1)
-KICK = (5.0, 1.0, 18)
+KICK = (7.0, 1.4, 18)
+BIT_INVERTER_P = (2.0, 0.15, 1)
+BIT_INVERTER_N = (1.0, 0.15, 1)
+BIT_PASS_P = (4.0, 0.15, 1)
+BIT_PASS_N = (1.0, 0.15, 1)
+BIT_OFF = (1.0, 0.15, 1)
+BIT_HOLD = (1.0, 0.15, 1)
+BITS = 4
+
+# mirror row, left to right, as (segment, fingers)
+# The base and b1 to b3 are split into halves about the reference, each half with its own
+# cascode, so that every segment shares the base's centroid. b0 sits beside the reference.
+BASE_HALF = 30
+MIRROR_ROW = [("base_left", BASE_HALF), ("bit3_left", 8), ("bit2_left", 4), ("bit1_left", 2), ("reference", 2),
+              ("bit0", 2), ("bit1_right", 2), ("bit2_right", 4), ("bit3_right", 8), ("base_right", BASE_HALF)]
 
 # passives (um)
 HOLD_CAP = (30.0, 30.0)
 FILTER_CAP = (7.07, 7.07)
 FILTER_RESISTOR = (0.35, 19.0)
 FILTER_SEGMENTS = 2
+FILTER_ROW = 8
 KICK_RESISTOR = (0.35, 9.6)
 KICK_SEGMENTS = 2
 MIRROR_RESISTOR = (0.35, 2200.0)
 MIRROR_SEGMENTS = 88
 HOLD_RESISTOR = (0.35, 440.0)
 HOLD_SEGMENTS = 22
+BIT_FEED_RESISTOR = (0.35, 9.6)
+BIT_FEED_SEGMENTS = 2
+BIT_SHUNT_RESISTOR = (0.35, 190.0)
+BIT_SHUNT_SEGMENTS = 10
 
 # capacitor band under the mirror row, slots as (column, row) from the top left
 # The kick device sits in the free slot. The band's hold capacitor reaches the two over the
@@ -63,8 +82,13 @@ CAPM_CLEARANCE = 1.6
 # The cascode gate and nbias carry tens of mV of ripple at twice the tank frequency, so the
 # enable wires keep quiet rails between them and those two: en_b on a neighbour of either
 # rippled by 3 mV and lifted the enable inverter's gate-to-drain voltage past 1.98 V.
-GATE_RAILS = ["cas_gate", "cas_bias", "cas_hold", "pbias", "enb_tg", "en_b", "kick", "en", "en_tg"]
-DRAIN_RAILS = ["en_b", "vdd", "nbias_feed", "pbias", "cas_bias", "cas_hold", "cas_gate", "nbias", "vss"]
+# The bit wires sit above the enable wires, each bit's bit_b, switch gate and pin side by side for
+# the divider's resistors, and the segments' cascode gates sit beside the base's at the bottom.
+SEGMENT_GATES = [f"cas_gate{bit}" for bit in range(BITS)]
+BIT_RAILS = [f"{net}{bit}" for bit in range(BITS) for net in ("bit_b", "switch_gate", "b")]
+GATE_RAILS = ["cas_gate", *SEGMENT_GATES, "cas_bias", "cas_hold", "pbias", "enb_tg", "en_b", "kick", "en", "en_tg", *BIT_RAILS]
+DRAIN_RAILS = [*(f"bit_b{bit}" for bit in range(BITS)), "en_b", "vdd", "nbias_feed", "pbias", "cas_bias", "cas_hold",
+               "cas_gate", *SEGMENT_GATES, "nbias", "vss"]
 
 
 def snap(value):
@@ -214,7 +238,7 @@ def join_plates(cell, first, second, top=True):
         rect(cell, layers.MET4, upper[0] + 5.0, lower[3] - 1.0, upper[0] + 7.0, upper[1] + 1.0)
 
 
-def band_under_mirror(cell, iref_y, left_bar, right_bar):
+def band_under_mirror(cell, iref_y, bars):
     """The mirror gate filter and the kick device under the mirror row.
 
     Returns where its wires end: the iref pad's x, the kick lane's x and y, the tap's rows,
@@ -272,12 +296,18 @@ def band_under_mirror(cell, iref_y, left_bar, right_bar):
         rect(cell, layers.MET1, x - STUB / 2, top, x + STUB / 2, bridge_y + 0.2)
         via1(cell, x, bridge_y)
         points.append(x)
-    for bar in (left_bar, right_bar):
-        x = snap(bar[0] + 0.25 * (bar[2] - bar[0]))
+    stack_x = snap(BAND_X + BAND_PITCH - 3.0)
+    for bar in bars:
+        # keep each via1 clear of the others on the bridge
+        for fraction in (0.25, 0.75, 0.5):
+            x = snap(bar[0] + fraction * (bar[2] - bar[0]))
+            if all(abs(x - other) > 0.7 for other in points + [stack_x, middle(pads["r0"])[0]]):
+                break
+        else:
+            raise ValueError(f"no free place on the bridge for the gate bar at {bar}")
         rect(cell, layers.MET1, x - STUB / 2, bridge_y - 0.2, x + STUB / 2, bar[3])
         via1(cell, x, bridge_y)
         points.append(x)
-    stack_x = snap(BAND_X + BAND_PITCH - 3.0)
     via2(cell, stack_x, bridge_y)
     via3(cell, stack_x, bridge_y)
     points.append(stack_x)
@@ -296,27 +326,41 @@ def band_under_mirror(cell, iref_y, left_bar, right_bar):
     return wires
 
 
+def segment_gate(segment):
+    """The cascode gate net of a mirror segment."""
+    return "cas_gate" if segment.startswith("base") else f"cas_gate{segment[3]}"
+
+
+def clear_of(x, taken, distance):
+    return all(abs(x - other) >= distance for other in taken)
+
+
 def draw():
     """Return the vco_tail cell."""
     cell = gdstk.Cell("vco_tail")
 
     # check the devices that share a diffusion
-    for group in ((MIRROR, REFERENCE), (PFET_DIODE, PFET_CASCODE_BIAS, PFET_NBIAS)):
+    for group in ((MIRROR, REFERENCE[:2]), (PFET_DIODE, PFET_CASCODE_BIAS, PFET_NBIAS)):
         if len({device[:2] for device in group}) > 1:
             raise ValueError(f"devices {group} share a row and need one finger width and length")
 
     # draw the mirror row
     nbias_diode = single(cell, 0, 0, NBIAS_DIODE, "nfet", "bottom")
     tie(cell, nbias_diode.gate_metal["bottom"][0], nbias_diode.strip_metal[0])
-    left_units = 2 * (MIRROR[2] // 4)
     mirror_x = nbias_diode.diff[2] + DEVICE_GAP
-    mirror, mirror_nets = bank(cell, mirror_x, 0, MIRROR,
-                               [("tail_mid", left_units), ("ref_mid", REFERENCE[2]), ("tail_mid", MIRROR[2] - left_units)],
-                               "nfet", "bottom", split=True)
+    runs = [("ref_mid" if segment == "reference" else f"mid_{segment}", fingers) for segment, fingers in MIRROR_ROW]
+    mirror, mirror_nets = bank(cell, mirror_x, 0, MIRROR, runs, "nfet", "bottom", split=True)
     sense = single(cell, mirror.diff[2] + DEVICE_GAP, 0, SENSE, "nfet", "bottom")
     row_top = MIRROR[0]
     reference_strip = mirror_nets.index("ref_mid")
     reference_x = middle(mirror.strips[reference_strip])[0]
+
+    # find each segment's strips, fingers counted from the left dummy
+    segments = []
+    first = 1
+    for (segment, fingers), (net, _) in zip(MIRROR_ROW, runs):
+        segments.append((segment, net, first, fingers))
+        first += fingers
 
     # run vss over the mirror row
     # The lane is open around the reference drain, where the iref riser passes on met2.
@@ -332,62 +376,51 @@ def draw():
         cuts(cell, layers.VIA2, grow(piece, -0.085))
     rect(cell, layers.MET3, vss_left[0], lane[0], vss_right[2], lane[1])
 
-    # place the cascodes over their mirror units
+    # place a cascode over each segment
     cascode_y = row_top + ROW_GAP
-    left_centre = (mirror.strips[1][0] + mirror.strips[left_units + 1][2]) / 2
-    right_centre = (mirror.strips[left_units + 3][0] + mirror.strips[-2][2]) / 2
-    left_fingers = left_units + 2
-    right_fingers = CASCODE[2] - left_units + 2
-    cascode_left, left_nets = bank(cell, snap(left_centre - span(left_fingers, CASCODE[1]) / 2), cascode_y,
-                                   CASCODE, [("tail", left_units)], "nfet", "top")
-    cascode_right, right_nets = bank(cell, snap(right_centre - span(right_fingers, CASCODE[1]) / 2), cascode_y,
-                                     CASCODE, [("tail", CASCODE[2] - left_units)], "nfet", "top")
+    cascodes = []
+    for segment, net, start, fingers in segments:
+        if segment == "reference":
+            continue
+        centre = (mirror.strips[start][0] + mirror.strips[start + fingers][2]) / 2
+        device = (*CASCODE, fingers)
+        mos, nets = bank(cell, snap(centre - span(fingers + 2, CASCODE[1]) / 2), cascode_y, device,
+                         [("tail", fingers)], "nfet", "top")
+        cascodes.append((segment, net, mos, nets))
     reference_cascode_x = snap(reference_x - 2 * pitch(REFERENCE_CASCODE[1]) - STRIP / 2)
     reference_cascode, reference_cascode_nets = bank(cell, reference_cascode_x, cascode_y, REFERENCE_CASCODE,
                                                      [("iref", REFERENCE_CASCODE[2])], "nfet", "top")
 
-    # join the rows on met1
+    # join each segment's mirror drains to its cascode's sources on met1
     bus = (row_top + BUS[0], row_top + BUS[1])
     for metal, net in zip(mirror.strip_metal, mirror_nets):
-        if net in ("tail_mid", "ref_mid"):
+        if net != "source":
             rect(cell, layers.MET1, metal[0], metal[3], metal[2], bus[1])
-    for mos, nets in ((cascode_left, left_nets), (cascode_right, right_nets), (reference_cascode, reference_cascode_nets)):
+    for mos, nets in [(mos, nets) for _, _, mos, nets in cascodes] + [(reference_cascode, reference_cascode_nets)]:
         for metal, net in zip(mos.strip_metal, nets):
             if net == "source":
                 rect(cell, layers.MET1, metal[0], bus[0], metal[2], metal[1])
-    drains = [metal for metal, net in zip(mirror.strip_metal, mirror_nets) if net == "tail_mid"]
-    left_drains = [metal for metal in drains if metal[0] < reference_x]
-    right_drains = [metal for metal in drains if metal[0] > reference_x]
-    left_bus = (min(left_drains[0][0], cascode_left.diff[0]), bus[0], max(left_drains[-1][2], cascode_left.diff[2]), bus[1])
-    right_bus = (min(right_drains[0][0], cascode_right.diff[0]), bus[0], max(right_drains[-1][2], cascode_right.diff[2]), bus[1])
-    reference_bus = (reference_cascode.strip_metal[0][0], bus[0], reference_cascode.strip_metal[-1][2], bus[1])
-    for piece in (left_bus, right_bus, reference_bus):
-        rect(cell, layers.MET1, *piece)
+    for segment, net, mos, _ in cascodes:
+        drains = [metal for metal, strip_net in zip(mirror.strip_metal, mirror_nets) if strip_net == net]
+        rect(cell, layers.MET1, min(drains[0][0], mos.diff[0]), bus[0], max(drains[-1][2], mos.diff[2]), bus[1])
+    rect(cell, layers.MET1, reference_cascode.strip_metal[0][0], bus[0], reference_cascode.strip_metal[-1][2], bus[1])
 
-    # bridge tail_mid over the reference
-    bus_y = snap((bus[0] + bus[1]) / 2)
-    jumper = (snap(left_bus[2] - 0.4), snap(right_bus[0] + 0.4))
-    for x in jumper:
-        via1(cell, x, bus_y)
-        via2(cell, x, bus_y)
-    rect(cell, layers.MET3, jumper[0] - 0.25, bus[0], jumper[1] + 0.25, bus[1])
-
-    # stack the tail lane to met4
+    # join the cascode drains on met3
     tail_lane = (cascode_y + 0.2, cascode_y + CASCODE[0] - 0.2)
-    for mos, nets in ((cascode_left, left_nets), (cascode_right, right_nets)):
+    for _, _, mos, nets in cascodes:
         for metal, net in zip(mos.strip_metal, nets):
             if net == "tail":
                 cuts(cell, layers.VIA1, (metal[0] + 0.055, tail_lane[0] + 0.085, metal[2] - 0.055, tail_lane[1] - 0.085))
         piece = (mos.diff[0], tail_lane[0], mos.diff[2], tail_lane[1])
         rect(cell, layers.MET2, *piece)
         cuts(cell, layers.VIA2, grow(piece, -0.085))
-    tail_bar = (cascode_left.diff[0], tail_lane[0], cascode_right.diff[2], tail_lane[1])
+    tail_bar = (cascodes[0][2].diff[0], tail_lane[0], cascodes[-1][2].diff[2], tail_lane[1])
     rect(cell, layers.MET3, *tail_bar)
-    rect(cell, layers.MET4, *tail_bar)
-    cuts(cell, layers.VIA3, grow(tail_bar, -0.09))
 
     # drop iref to the reference gate
-    left_bar, reference_bar, right_bar = mirror.gate_metal["bottom"][1:4]
+    bars = mirror.gate_metal["bottom"][1:-1]
+    reference_bar = bars[[segment for segment, _ in MIRROR_ROW].index("reference")]
+    mirror_bars = [bar for bar in bars if bar is not reference_bar]
     iref_y = snap(reference_bar[1] - 0.5)
     iref_top = middle(reference_cascode.strips[2])[1]
     via1(cell, reference_x, iref_top)
@@ -401,17 +434,18 @@ def draw():
     via1(cell, sense_x, iref_y)
 
     # draw the capacitor band and its resistor
-    band = band_under_mirror(cell, iref_y, left_bar, right_bar)
+    band = band_under_mirror(cell, iref_y, mirror_bars)
     iref_rail = (min(reference_x, band["iref_x"]) - 0.2, iref_y - RAIL / 2, sense_x + 0.3, iref_y + RAIL / 2)
     rect(cell, layers.MET2, *iref_rail)
 
     # strap the cascode gates
-    cascode_bar_top = cascode_left.gate_metal["top"][1][3]
+    cascode_bar_top = cascodes[0][2].gate_metal["top"][1][3]
     gates = Channel(GATE_RAILS, cascode_bar_top + 0.4)
-    for mos in (cascode_left, cascode_right):
+    for segment, _, mos, _ in cascodes:
         bar = mos.gate_metal["top"][1]
-        for fraction in (0.1, 0.5, 0.9):
-            stub(cell, gates, "cas_gate", snap(bar[0] + fraction * (bar[2] - bar[0])), bar[3])
+        fractions = (0.1, 0.5, 0.9) if bar[2] - bar[0] > 5.0 else (0.5,)
+        for fraction in fractions:
+            stub(cell, gates, segment_gate(segment), snap(bar[0] + fraction * (bar[2] - bar[0])), bar[3])
     reference_cascode_bar = reference_cascode.gate_metal["top"][1]
     stub(cell, gates, "cas_bias", middle(reference_cascode_bar)[0], reference_cascode_bar[3])
 
@@ -436,26 +470,43 @@ def draw():
     # add a second well tap
     # Magic's LU.3 wants every p diffusion within 15 um of an n tap.
     x = pfets.diff[2] + 0.8
-    inner_tap = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="n")
-    x = inner_tap[2] + 1.0
+    well_taps = [well_tap, tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="n")]
+    x = well_taps[-1][2] + 1.0
+    bit_pfets = [entry for bit in range(BITS) for entry in (
+        (BIT_INVERTER_P, "pfet", ["vdd", f"bit_b{bit}"], f"b{bit}"),
+        (BIT_PASS_P, "pfet", ["cas_gate", f"cas_gate{bit}"], f"switch_gate{bit}"))]
+    bit_nfets = [entry for bit in range(BITS) for entry in (
+        (BIT_INVERTER_N, "nfet", ["vss", f"bit_b{bit}"], f"b{bit}"),
+        (BIT_OFF, "nfet", ["vss", f"cas_gate{bit}"], f"switch_gate{bit}"),
+        (BIT_HOLD, "nfet", ["vss", f"cas_gate{bit}"], "enb_tg"),
+        (BIT_PASS_N, "nfet", ["cas_gate", f"cas_gate{bit}"], f"b{bit}"))]
     singles = [
         (NBIAS_SWITCH, "pfet", ["nbias_feed", "nbias"], "enb_tg"),
         (INVERTER_P, "pfet", ["vdd", "en_b"], "en"),
         (GATE_SWITCH_P, "pfet", ["cas_hold", "cas_gate"] * 2 + ["cas_hold"], "enb_tg"),
+        *bit_pfets[:4], "tap", *bit_pfets[4:],
         (GATE_SWITCH_N, "nfet", ["cas_hold", "cas_gate", "cas_hold"], "en_tg"),
         (CASCODE_OFF, "nfet", ["vss", "cas_gate"], "enb_tg"),
         (NBIAS_OFF, "nfet", ["vss", "nbias"], "enb_tg"),
         (INVERTER_N, "nfet", ["vss", "en_b"], "en"),
         (CASCODE_DIODE, "nfet", ["vss", "cas_bias"], "cas_bias"),
+        *bit_nfets[:8], "tap", *bit_nfets[8:],
     ]
     well_right = None
-    substrate_tap = None
-    for device, kind, nets, gate in singles:
+    substrate_taps = []
+    for entry in singles:
+        if entry == "tap":
+            kind = "p" if well_right is not None else "n"
+            box = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind=kind)
+            (substrate_taps if kind == "p" else well_taps).append(box)
+            x = box[2] + 1.0
+            continue
+        device, kind, nets, gate = entry
         if kind == "nfet" and well_right is None:
             well_right = x - 1.0 + 0.18
             x = well_right + 0.6
-            substrate_tap = tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="p")
-            x = substrate_tap[2] + 0.8
+            substrate_taps.append(tap(cell, (x, row_y, x + RING_WIDTH, row_y + 2.0), kind="p"))
+            x = substrate_taps[-1][2] + 0.8
         mos = single(cell, x, row_y, device, kind, "bottom")
         placed.append((mos, nets, gate))
         x = mos.diff[2] + 1.0
@@ -463,7 +514,7 @@ def draw():
     rect(cell, layers.NWELL, well_tap[0] - 0.18, row_y - 0.18, well_right, row_y + GATE_SWITCH_P[0] + 0.18)
 
     # wire the device row
-    device_top = row_y + max(device[0] for device, *_ in singles)
+    device_top = row_y + max(entry[0][0] for entry in singles if entry != "tap")
     drains_channel = Channel(DRAIN_RAILS, device_top + 0.5)
     for mos, nets, gate in placed:
         for metal, net in zip(mos.strip_metal, nets):
@@ -471,32 +522,45 @@ def draw():
         bars = mos.gate_metal["bottom"]
         bar = bars[1] if len(bars) == 3 else bars[0]
         stub(cell, gates, gate, middle(bar)[0], bar[1])
-    for box, net in ((well_tap, "vdd"), (inner_tap, "vdd"), (substrate_tap, "vss")):
-        stub(cell, drains_channel, net, middle(box)[0], box[3])
+    for box in well_taps:
+        stub(cell, drains_channel, "vdd", middle(box)[0], box[3])
+    for box in substrate_taps:
+        stub(cell, drains_channel, "vss", middle(box)[0], box[3])
     nbias_drain = nbias_diode.strip_metal[0]
     stub(cell, drains_channel, "nbias", middle(nbias_drain)[0], nbias_drain[3])
 
     # join the two channels
+    risers = []
     for index, net in enumerate(("cas_gate", "cas_bias", "cas_hold", "pbias", "en_b")):
-        riser_x = snap(pfets.diff[0] + 1.5 + index * 1.0)
+        risers.append((snap(pfets.diff[0] + 1.5 + index * 1.0), net))
+    # The bit nets rise beyond the capacitor rows, clear of their straps.
+    filter_pitch = FILTER_CAP[0] + 2.0
+    filter_end = pfets.diff[0] + 6.0 + (FILTER_ROW + 0.5) * filter_pitch
+    for index, net in enumerate([*SEGMENT_GATES, *(f"bit_b{bit}" for bit in range(BITS))]):
+        risers.append((snap(max(row_right, filter_end) + 1.0 + index * 1.0), net))
+    for riser_x, net in risers:
         riser(cell, riser_x, gates.y[net], drains_channel.y[net])
         gates.touch(net, riser_x)
         drains_channel.touch(net, riser_x)
 
     # place the filter resistors and the kick resistor
-    resistor_x = snap(row_right + 1.6)
+    resistor_x = snap(risers[-1][0] + 1.6)
     filter_resistor = res_high_po(*FILTER_RESISTOR, segments=FILTER_SEGMENTS)
     kick_resistor = res_high_po(*KICK_RESISTOR, segments=KICK_SEGMENTS)
-    for first, second, resistor in (("en_b", "enb_tg", filter_resistor), ("en", "en_tg", filter_resistor),
-                                    ("en_b", "kick", kick_resistor)):
-        origin = (resistor_x, snap(min(gates.y[first], gates.y[second]) - 0.4))
+
+    def place_resistor(resistor, first, second, x):
+        origin = (x, snap(min(gates.y[first], gates.y[second]) - 0.4))
         cell.add(gdstk.Reference(resistor.cell, origin))
         for port, net in (("r0", first), ("r1", second)):
             pad = resistor.ports[port]
             pad_x = snap(origin[0] + (pad[0] + pad[2]) / 2)
             via1(cell, pad_x, gates.y[net])
             gates.touch(net, pad_x)
-        resistor_x = snap(resistor_x + resistor.ports["implant"][2] - resistor.ports["implant"][0] + 0.9)
+        return snap(x + resistor.ports["implant"][2] - resistor.ports["implant"][0] + 0.9)
+
+    for first, second, resistor in (("en_b", "enb_tg", filter_resistor), ("en", "en_tg", filter_resistor),
+                                    ("en_b", "kick", kick_resistor)):
+        resistor_x = place_resistor(resistor, first, second, resistor_x)
 
     # join the kick rail to the kick device down the left edge
     kick_x = band["kick_x"]
@@ -508,9 +572,7 @@ def draw():
     # place two hold capacitors over the gate channel, with the hold resistor under them
     # Only met1 and met2 pass under them, and their plates keep 1.2 um from the tail lane's met3.
     hold_cap = cap_mim_m3_1(*HOLD_CAP)
-    cap_x = snap(BAND_X + (HOLD_SLOT[0] - 1) * BAND_PITCH)
-    if cap_x - CAPM_CLEARANCE - 0.5 < resistor_x:
-        raise ValueError("the hold capacitors overlap the filter resistors")
+    cap_x = snap(resistor_x + CAPM_CLEARANCE + 0.5)
     cap_y = snap(tail_lane[1] + 1.2 + CAPM_METAL3_ENCLOSURE + 0.1)
     hold_caps = []
     for index in range(2):
@@ -527,6 +589,16 @@ def draw():
         via1(cell, pad_x, gates.y[net])
         gates.touch(net, pad_x)
 
+    # place the bit dividers under them too
+    feed_resistor = res_high_po(*BIT_FEED_RESISTOR, segments=BIT_FEED_SEGMENTS)
+    shunt_resistor = res_high_po(*BIT_SHUNT_RESISTOR, segments=BIT_SHUNT_SEGMENTS)
+    divider_x = snap(origin[0] + hold_resistor.ports["implant"][2] - hold_resistor.ports["implant"][0] + 0.9)
+    for bit in range(BITS):
+        divider_x = place_resistor(feed_resistor, f"bit_b{bit}", f"switch_gate{bit}", divider_x)
+        divider_x = place_resistor(shunt_resistor, f"switch_gate{bit}", f"b{bit}", divider_x)
+    if divider_x > cap_x + 2 * BAND_PITCH:
+        raise ValueError("the bit dividers reach past the hold capacitors")
+
     # strap their top plates to cas_hold beside them
     strap_x = snap(cap_x - CAPM_CLEARANCE - 0.25)
     rect(cell, layers.MET4, strap_x - 0.25, gates.y["cas_hold"] - 0.25, strap_x + 0.25, cap_y + 2.0)
@@ -536,24 +608,35 @@ def draw():
     gates.touch("cas_hold", strap_x)
     hold_bottom = hold_caps[1]["bottom"]
 
-    # bring the band's hold capacitor up the right edge
-    lower, upper = band["hold_top"], hold_caps[1]["top"]
-    riser_x = snap(min(lower[2], upper[2]) - 3.0)
+    # bring the band's hold capacitor up to the one above it
+    lower = band["hold_top"]
+    riser_x = snap(lower[2] - 3.0)
+    upper = next(caps["top"] for caps in hold_caps if caps["top"][0] + 1.0 < riser_x < caps["top"][2] - 1.0)
     rect(cell, layers.MET4, riser_x - 1.0, lower[3] - 1.0, riser_x + 1.0, upper[1] + 1.0)
 
-    # place the filter capacitors, then the enable decoupling capacitors, in one row
+    # place the filter and decoupling capacitors in two rows, the upper row's straps between the lower row's plates
     filter_cap = cap_mim_m3_1(*FILTER_CAP)
     filter_y = snap(drains_channel.top + CAPM_CLEARANCE)
+    upper_y = snap(filter_y + filter_pitch)
+    rows = [("en_tg", "enb_tg", "en", "en_b", *(f"switch_gate{bit}" for bit in range(BITS))),
+            (*(f"b{bit}" for bit in range(BITS)), *(f"bit_b{bit}" for bit in range(BITS)))]
+    riser_xs = [x for x, _ in risers]
     filter_bottoms = []
-    for index, net in enumerate(("en_tg", "enb_tg", "en", "en_b")):
-        filter_x = snap(pfets.diff[0] + 6.0 + index * (FILTER_CAP[0] + 2.0))
-        cell.add(gdstk.Reference(filter_cap.cell, (filter_x, filter_y)))
-        strap = snap(filter_x + 1.0 + (index % 3) * 2.0)
-        rect(cell, layers.MET4, strap - 0.25, gates.y[net] - 0.25, strap + 0.25, filter_y + 1.0)
-        via3(cell, strap, gates.y[net])
-        via2(cell, strap, gates.y[net])
-        gates.touch(net, strap)
-        filter_bottoms.append(tuple(value + offset for value, offset in zip(filter_cap.ports["bottom"], (filter_x, filter_y) * 2)))
+    for row, nets in enumerate(rows):
+        for index, net in enumerate(nets):
+            filter_x = snap(pfets.diff[0] + 6.0 + index * filter_pitch + row * filter_pitch / 2)
+            y = upper_y if row else filter_y
+            cell.add(gdstk.Reference(filter_cap.cell, (filter_x, y)))
+            if row:
+                candidates = [snap(filter_x + filter_pitch / 2 - 1.0 + step * 0.5) for step in range(3)]
+            else:
+                candidates = [snap(filter_x + 1.0 + step * 0.5) for step in range(11)]
+            strap = next(x for x in candidates if clear_of(x, riser_xs, 1.0))
+            rect(cell, layers.MET4, strap - 0.25, gates.y[net] - 0.25, strap + 0.25, y + 1.0)
+            via3(cell, strap, gates.y[net])
+            via2(cell, strap, gates.y[net])
+            gates.touch(net, strap)
+            filter_bottoms.append(moved(filter_cap.ports["bottom"], (filter_x, y)))
 
     # surround with a substrate ring
     inner = cell.bounding_box()
@@ -603,10 +686,10 @@ def draw():
     drains_channel.draw(cell)
 
     # label the ports
-    centre_x = middle(tail_bar)[0]
-    label(cell, layers.MET4, "tail", centre_x, middle(tail_bar)[1], tail_bar)
+    label(cell, layers.MET3, "tail", *middle(tail_bar), tail_bar)
     label(cell, layers.MET2, "iref", sense_x, iref_y, (sense_x - 0.3, iref_y - 0.2, sense_x + 0.3, iref_y + 0.2))
-    for channel, net in ((drains_channel, "nbias"), (drains_channel, "vdd"), (gates, "en")):
+    ports = [(drains_channel, "nbias"), (drains_channel, "vdd"), (gates, "en"), *((gates, f"b{bit}") for bit in range(BITS))]
+    for channel, net in ports:
         y = channel.y[net]
         x = min(channel.reach[net])
         label(cell, layers.MET2, net, x, y, (x - 0.3, y - 0.2, x + 0.3, y + 0.2))

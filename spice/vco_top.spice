@@ -20,7 +20,7 @@
 .subckt vco_top vdd vss en iref vtune b0 b1 b2 b3 outp outn
 Xtank tankp tankn vdd vco_tank
 Xpair pairp pairn gatep gaten tail vss vco_pair
-Xtail tail nbias iref en vdd vss vco_tail
+Xtail tail nbias iref en b0 b1 b2 b3 vdd vss vco_tail
 Xbank bankp bankn b0 b1 b2 b3 vdd vss vco_bank
 Xvaractor varp varn vtune vdd vss vco_varactor
 Xbuffer tankp tankn outp outn nbias vdd vss vco_buffer

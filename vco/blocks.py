@@ -233,10 +233,12 @@ class Pair:
     buffer_small_signal: complex
 
 
-def active_common(reference):
+def active_common(reference, code=15):
+    """Supply, reference, enable and band bits, the tail and the buffer with its load."""
+    bits = [f"Vb{bit} b{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4)]
     return ["Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Iref vdd iref {reference:g}", "Rref vdd iref 1meg",
-            "Ven en_source 0 {vdd}", "Ren en_source en 1k",
-            "Xtail tail nbias iref en vdd vss vco_tail",
+            "Ven en_source 0 {vdd}", "Ren en_source en 1k", *bits,
+            "Xtail tail nbias iref en b0 b1 b2 b3 vdd vss vco_tail",
             "Xbuffer tankp tankn outp outn nbias vdd vss vco_buffer", "Xload outp outn vss divider_input"]
 
 

@@ -285,11 +285,17 @@ Vdd vdd 0 {{vdd}}
 Iref vdd iref 100u
 Ven en 0 {{vdd}}
 
+* band bits of the estimate's code
+Vb0 b0 0 {{vdd*{bit0}}}
+Vb1 b1 0 {{vdd*{bit1}}}
+Vb2 b2 0 {{vdd*{bit2}}}
+Vb3 b3 0 {{vdd*{bit3}}}
+
 * hold the pair's source node, current read through a 0 V source
 Vtail tail_hold 0 {tail_node}
 Vsense tail_hold tail 0
 Hsense sense 0 Vsense 1
-X1 tail nbias iref en vdd 0 vco_tail
+X1 tail nbias iref en b0 b1 b2 b3 vdd 0 vco_tail
 
 .options sparse
 
@@ -460,7 +466,8 @@ def read_noise(session, name):
 def noise_runs(session, point, offset=OFFSET_HZ):
     """The macro, pair and tail decks at one point, two at a time; their contributions and printed figures."""
     values = dict(root=ROOT, code=point.code, vtune=point.vtune, f0=point.f0_hz, f2=2 * point.f0_hz, offset=offset,
-                  tail_current=point.tail_current_a, gm_hz=PAIR_GM_HZ, tail_node=TAIL_NODE_V)
+                  tail_current=point.tail_current_a, gm_hz=PAIR_GM_HZ, tail_node=TAIL_NODE_V,
+                  **{f"bit{bit}": (point.code >> bit) & 1 for bit in range(4)})
     decks = {
         "macro": deck_text(session, "leeson: noise of the enabled macro", MACRO_BODY.format(**values)),
         "pair": deck_text(session, "leeson: pair channel noise on a noiseless tail", PAIR_BODY.format(**values)),

@@ -7,9 +7,22 @@ Rref vdd iref 1Meg
 Ven en_drive 0 dc {vdd} pulse(0 {vdd} 2n 100p 100p 1u 2u)
 Ren en_drive en 1k
 
+* band bits through 1 kohm from the code
+.param code=15
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+Vb0 b0_source 0 {vdd*bit0}
+Vb1 b1_source 0 {vdd*bit1}
+Vb2 b2_source 0 {vdd*bit2}
+Vb3 b3_source 0 {vdd*bit3}
+Rb0 b0_source b0 1k
+Rb1 b1_source b1 1k
+Rb2 b2_source b2 1k
+Rb3 b3_source b3 1k
+
 * hold the pair's source node
 Vtail tail 0 0.7
-X1 tail nbias iref en vdd 0 vco_tail
+X1 tail nbias iref en b0 b1 b2 b3 vdd 0 vco_tail
 
 .control
 set num_threads=1

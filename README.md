@@ -21,7 +21,7 @@ band trim the macro covers 2.40 to 2.48 GHz over 1.62 to 1.98 V and -40 to 125 C
              |                          |
              +------ vco_pair ----------+             nfet_01v8, 2 x 321.6 um, 48 fingers of 6.7 um,
                          | tail                       both gate ends contacted
-                     vco_tail <-- iref (100 uA), en;  4.5 mA cascode mirror, filtered gates; nbias --> buffer sinks
+                     vco_tail <-- iref (100 uA), en, b3..b0;  3.0 to 4.5 mA cascode mirror by code, filtered gates; nbias --> buffer sinks
                          |
                         vss
 ```
@@ -180,7 +180,7 @@ The pictures come from `make pictures`, which draws them from the built GDS.
 | Block | Size | Matching |
 |---|---|---|
 | vco_pair | 27.4 x 26.7 um | ABBA fingers with end dummies, both gate ends contacted, mirrored drain and cross-coupling wires |
-| vco_tail | 130.1 x 108.4 um | reference among the mirror's units, with dummies, and the gate filter capacitors in a band under the mirror |
+| vco_tail | 169.4 x 133.1 um | reference among the mirror's units, with dummies, the band bits' segments in halves about it, and the gate filter capacitors in a band under the mirror |
 | vco_bank | 210.4 x 68.7 um | halves mirrored about the switch row, each bit made of LSB units |
 | vco_varactor | 137.8 x 128.1 um | both sides interleaved in one n-well, mirrored coupling MIMs |
 
@@ -259,7 +259,7 @@ feed went from 20 to 2 kohm and the gate-bias divider was decoupled, the schemat
 | en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
 | iref | input | 100 uA sunk | reference current from the chip's bias |
 | vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 2 kohm and 2.1 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -130.5 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
-| b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band |
+| b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band. Each bit also switches its share of the tail current and carries 10 uA through the tail's switch divider |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 
 Trim the band once on the tester. Count the output divided by 16 in a 1 ms gate for every code at

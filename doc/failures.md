@@ -202,3 +202,31 @@ bank and varactors extracted.
   current 10 ns after enable. Kept, and drawn: the tail grows from 81.4 x 41.8 um to 130.1 x 108.4 um
   for nine 30 um MIMs and 2650 um of res_high_po. With it extracted, the model bench at tt reads
   -110.4 dBc/Hz, with 84 pA/rtHz of tail noise.
+
+## Varactor oxide still 1.983 V with 3.75 mA at code 0
+
+The band bits first switched 15 of the tail's 90 mirror fingers, so that code 0 carried 3.75 mA and
+code 15 kept 4.5 mA. osc at ss_cold_high (ss, 1.98 V, -40 C, passives high), code 0 and 0.3 V, with
+the tail from its schematic and the pair, bank and varactors extracted, read 1.983 V on the varactors
+against 2.015 V at 4.5 mA. At code 0 the swing falls only about as the square root of the tail
+current (buffer_vpp 2.16 V at 4.5 mA, 1.98 V at 3.77 mA), so the 17% cut took 32 mV off. The base is
+now 60 fingers, 3.0 mA, and b0 to b3 add 2, 4, 8 and 16 fingers, 100 uA a code step, which also
+keeps every run of the mirror row even. The same run then read 1.937 V on the varactors.
+
+## Bit inverter at 1.981 V without its decoupling
+
+With the switch gates on their 10k/190k divider, then returned to vss, and no capacitors on the bit
+pin or bit_b, osc at ff_cold, code 0 and 0.3 V read 1.981 V on the pfet of b3's inverter, its gate at
+0 V and its drain at vdd. The bit pin and bit_b now have 0.1 pF each, as en and en_b have, and the
+divider returns to the bit pin, so that its 10 uA moves both the pin and bit_b about 10 mV off the
+rails.
+
+## Segment cascode gates floating while disabled
+
+The ss_cold tail bench showed each switched segment's cascode gate at 0.5 V before enable. With en
+low, cas_gate is pulled to vss, which turns off the segment's pass pfet, and the segment's pulldown
+is off while its bit is 1, so the gate floated and the cascode conducted a few uA. Each segment now
+has a second pulldown on enb_tg, as cas_gate has. The same waveform showed the segments' gates
+following cas_gate about 4 ns late at ss_cold, because the pass pfet conducts only once cas_gate is
+past its threshold, so the pfet went from 2 to 4 um and an nfet on the bit pin now passes the low
+part of the rise.
