@@ -75,11 +75,12 @@ XCmirror6 mirror_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * The mirror's channel gives back a third of its charge when the cascode turns on, which would
 * lift the filtered gate by 14% in current for tens of us. This device takes it back as en_b falls.
 * Its channel carries the mirror gate's 1.4 mV of ripple, so it hangs on en_b through 10 kohm,
-* which keeps that ripple off the enable inverter's drain. It scales with the mirror's area, and
-* the segments that a code leaves off give back no charge, so the tail at 60 ns from enable lies
-* about 4% above its settled value at code 15 and 3% below at code 0.
+* which keeps that ripple off the enable inverter's drain. The segments that a code leaves off give
+* back no charge, so the kick is sized for code 0 at the cold corners, where the varactors' oxide is
+* read. 250 ns from enable the tail then lies 1.6 to 3.7% above its settled current at code 0 and up
+* to 9.1% above at code 15 (ss_hot), and it recovers over tens of us.
 XRkick en_b kick vss sky130_fd_pr__res_high_po w=0.35 l=9.6
-XMkick kick mirror_gate kick vss sky130_fd_pr__nfet_01v8 w=126 l=1.4 nf=18 ad=18.27 as=20.3 pd=131.22 ps=145.8
+XMkick kick mirror_gate kick vss sky130_fd_pr__nfet_01v8 w=70 l=1.4 nf=10 ad=10.15 as=12.18 pd=72.9 ps=87.48
 
 * pfet mirror fed from half a unit
 XMsense pbias iref vss vss sky130_fd_pr__nfet_01v8 w=7 l=1.4 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58

@@ -215,10 +215,10 @@ keeps every run of the mirror row even. The same run then read 1.937 V on the va
 
 ## Bit inverter at 1.981 V without its decoupling
 
-With the switch gates on their 10k/190k divider, then returned to vss, and no capacitors on the bit
-pin or bit_b, osc at ff_cold, code 0 and 0.3 V read 1.981 V on the pfet of b3's inverter, its gate at
-0 V and its drain at vdd. The bit pin and bit_b now have 0.1 pF each, as en and en_b have, and the
-divider returns to the bit pin, so that its 10 uA moves both the pin and bit_b about 10 mV off the
+With the switch gates on their 10k/190k divider, its shunt then returned to vss, and no capacitors on
+the bit pin or bit_b, osc at ff_cold, code 0 and 0.3 V read 1.981 V on the pfet of b3's inverter, its
+gate at 0 V and its drain at vdd. The bit pin and bit_b now have 0.1 pF each, as en and en_b have, and
+the divider returns to the bit pin, so that its 10 uA moves both the pin and bit_b about 10 mV off the
 rails.
 
 ## Segment cascode gates floating while disabled
@@ -230,3 +230,15 @@ has a second pulldown on enb_tg, as cas_gate has. The same waveform showed the s
 following cas_gate about 4 ns late at ss_cold, because the pass pfet conducts only once cas_gate is
 past its threshold, so the pfet went from 2 to 4 um and an nfet on the bit pin now passes the low
 part of the rise.
+
+## Tail current after enable 9% under its settled value at ff_cold
+
+With the mirror's gate area doubled and the kick device scaled with it to 18 fingers of 7 um by
+1.4 um, the extracted tail bench read the current 250 ns after enable 8.1 to 8.7% below its settled
+value at ff_cold and 6.9% below at ss_cold_high, code 0. The mirror gate's filter capacitors were
+not doubled, so the same share of mismatch between the charge that the mirror gives back and the
+charge that the kick takes moves the gate further, and the segments that a code leaves off give back
+nothing. The osc bench reads the oxide at that time, so the reading at code 0 would have been
+taken about 7% under the settled current. The kick is now 10 fingers, sized for code 0 at the cold
+corners: 250 ns after enable the tail lies 1.6 to 3.7% above its settled current at code 0 and 1.0
+to 9.1% above at code 15 over tt, ss_hot, ff_cold and ss_cold_high.
