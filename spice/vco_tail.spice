@@ -6,15 +6,18 @@
 * pin, which puts them at 0.95 vdd or 0.05 vdd and keeps the ripple from lifting a gate held at
 * the rail past 1.98 V. The 10 uA that it draws moves the pin by 10 mV through the chip's driver.
 .subckt vco_tail_bit bit cas_gate enb_tg segment_gate vdd vss
+* inverter sized as the enable inverter
 XMinv_p bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMinv_n bit_b bit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRfeed bit_b switch_gate vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 XRshunt switch_gate bit vss sky130_fd_pr__res_high_po w=0.35 l=190
+* 0.1 pF with the divider's 9.5 kohm, 1 ns as on the enable switch gates
 XCswitch switch_gate vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * The pfet passes the cascode gate at 1.62 V, as in the enable switch, and the nfet, on the bit pin
 * itself, passes it while cas_gate is still low after enable, where the pfet does not yet conduct.
 XMpass_p cas_gate switch_gate segment_gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpass_n cas_gate bit segment_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum pulldowns, each only holds a gate
 XMoff segment_gate switch_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The pass pfet turns off when en pulls cas_gate down, which would leave the segment's gate floating.
 XMhold segment_gate enb_tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
