@@ -40,8 +40,12 @@ gds: setup
 
 # Magic's extraction of each drawn cell, and a copy with its identical parallel fingers merged,
 # which signoff/vco.toml simulates so that the whole macro runs as fast as its schematic
+# The varactor's own configuration simulates its merged copy, so its extraction clears that key.
 extract: gds
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
+	for cell in $(DRAWN); do \
+	  case $$cell in vco_varactor) own="-D varactor_netlist=";; *) own="";; esac; \
+	  signoff extract signoff/$$cell.toml $$cell $$own || exit 1; \
+	done
 	$(PYTHON) -m layout.merge $(DRAWN)
 
 # layout pictures for the documentation, committed in doc/

@@ -372,7 +372,7 @@ def test_cli_prints_every_figure(tmp_path):
     code, lines = run_cli(tmp_path / "run")
     assert code == 0
     figures = dict(line.split(" = ") for line in lines if " = " in line)
-    assert list(figures) == ["t90_ns", "freq_ghz", "buffer_vpp", "idd_ma", "oxide_v"]
+    assert list(figures) == ["t90_ns", "freq_ghz", "buffer_vpp", "idd_ma", "oxide_v", "varactor_oxide_v"]
     assert abs(float(figures["t90_ns"]) - (known - 50e-12) * 1e9) < 1.0
     assert float(figures["freq_ghz"]) == pytest.approx(2.44, rel=1e-4)
     assert float(figures["buffer_vpp"]) == pytest.approx(0.8, abs=2e-3)
@@ -380,6 +380,9 @@ def test_cli_prints_every_figure(tmp_path):
     # The worst stress is the tail gate, held at en = 1.8 V against ground.
     assert float(figures["oxide_v"]) == pytest.approx(1.8, abs=1e-3)
     assert "* oxide worst at xdut.xmtail" in lines
+    # The varactor's gate is held at 0.3 V against its well at 1.8 V.
+    assert float(figures["varactor_oxide_v"]) == pytest.approx(1.5, abs=1e-3)
+    assert "* varactor oxide worst at xdut.xvar" in lines
     assert not any(line.startswith("error:") for line in lines)
     assert not (tmp_path / "run" / "osc_nodes.raw").exists()
 

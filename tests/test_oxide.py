@@ -38,9 +38,19 @@ def steady_nodes(gate_mean, gate_swing, stop=40e-9, step=1e-12):
 def test_read_oxide_of_a_known_sine(tmp_path):
     time, voltages = steady_nodes(0.4, 0.6)
     write_raw(tmp_path / "run.raw", time, voltages)
-    volts, device = oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
-    print(f"known sine: {volts:.3f} V at {device}")
-    assert (volts, device) == (2.18, "xvaractor")
+    every, varactors = oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
+    print(f"known sine: {every}, varactors {varactors}")
+    assert every == (2.18, "xvaractor") and varactors == (2.18, "xvaractor")
+
+
+def test_read_oxide_varactors_apart_from_a_worse_switch(tmp_path):
+    # the switch's drain and source at -0.5 V under its gate at 1.98 V: 2.48 V, against 1.98 - (0.4 - 0.6) = 2.18 V
+    time, voltages = steady_nodes(0.4, 0.6)
+    voltages["left"] = voltages["right"] = np.full_like(time, -0.5)
+    write_raw(tmp_path / "run.raw", time, voltages)
+    every, varactors = oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
+    print(f"switch worst: {every}, varactors {varactors}")
+    assert every == (2.48, "xswitch") and varactors == (2.18, "xvaractor")
 
 
 def test_read_oxide_missing_file_fails(tmp_path):
@@ -110,8 +120,8 @@ def test_bench_prints_each_run_and_the_worst(tmp_path, monkeypatch, capsys):
     # four runs at 1.98 V, each read and its raw file removed
     runs = [line for line in printed.splitlines() if line.startswith("  code")]
     assert len(runs) == 4
-    assert "oxide_v = 2.200" in printed
-    assert f"worst at {Point(15, 1.5, 1.98, -40.0).label()}, xvaractor" in printed
+    assert "oxide_v = 2.200" in printed and "varactor_oxide_v = 2.200" in printed
+    assert f"oxide worst at {Point(15, 1.5, 1.98, -40.0).label()}, xvaractor" in printed
     assert not list(tmp_path.glob("*.raw"))
     deck = (tmp_path / "oxide.sp").read_text()
     assert deck.count("alterparam vdd=1.98") == 4

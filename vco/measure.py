@@ -1,5 +1,6 @@
 """Oscillator waveform measurements."""
 
+import functools
 import sys
 from pathlib import Path
 
@@ -179,6 +180,11 @@ def oxide_v(devices, voltages, time, window=20e-9):
     return round(worst, 3), worst_device
 
 
+def varactors(devices):
+    """The pfet varactors of a device list, each with its drain and source on one node."""
+    return [device for device in devices if "pfet" in device[1] and device[3] == device[4]]
+
+
 # command line
 
 def _tank_node(waves, name):
@@ -205,12 +211,15 @@ def osc_figures(folder):
     def output():
         return _tank_node(waves, "outp") - _tank_node(waves, "outn")
 
-    # The node file holds every node for the oxide figure alone, so it is removed once read.
-    def oxide():
+    # The node file holds every node for the oxide figures alone, so it is removed once read.
+    @functools.cache
+    def oxides():
         nodes = folder / "osc_nodes.raw"
         try:
             every = read_raw(nodes)
-            return oxide_v(mos_devices([folder / "run.sp"]), every.voltages(), every.time)
+            devices = mos_devices([folder / "run.sp"])
+            return (oxide_v(devices, every.voltages(), every.time),
+                    oxide_v(varactors(devices), every.voltages(), every.time))
         finally:
             nodes.unlink(missing_ok=True)
 
@@ -219,7 +228,8 @@ def osc_figures(folder):
         "freq_ghz": lambda: frequency_ghz(time, output()),
         "buffer_vpp": lambda: buffer_vpp(time, output()),
         "idd_ma": lambda: mean_current_ma(time, waves.current("vdd")),
-        "oxide_v": oxide,
+        "oxide_v": lambda: oxides()[0],
+        "varactor_oxide_v": lambda: oxides()[1],
     }
     figures = {}
     for name, step in steps.items():
@@ -241,7 +251,8 @@ def main(arguments):
         return 1
 
     # print figures, then failures
-    formats = {"t90_ns": "{:.3f}", "freq_ghz": "{:.6f}", "buffer_vpp": "{:.4f}", "idd_ma": "{:.4f}", "oxide_v": "{:.3f}"}
+    formats = {"t90_ns": "{:.3f}", "freq_ghz": "{:.6f}", "buffer_vpp": "{:.4f}", "idd_ma": "{:.4f}", "oxide_v": "{:.3f}",
+               "varactor_oxide_v": "{:.3f}"}
     failed = False
     for name, value in figures.items():
         if isinstance(value, Exception):
@@ -249,6 +260,9 @@ def main(arguments):
         if name == "oxide_v":
             value, device = value
             print(f"* oxide worst at {device}")
+        if name == "varactor_oxide_v":
+            value, device = value
+            print(f"* varactor oxide worst at {device}")
         print(f"{name} = {formats[name].format(value)}")
     for name, value in figures.items():
         if isinstance(value, Exception):

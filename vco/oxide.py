@@ -18,9 +18,11 @@ WINDOW_NS = 20.0
 
 
 def read_oxide(devices, raw_path, window_ns=WINDOW_NS):
-    """Largest gate-oxide voltage of one run over its last window, and its device."""
+    """Largest gate-oxide voltage of one run over its last window with its device, of every device and of the varactors."""
     waves = read_raw(raw_path)
-    return measure.oxide_v(devices, waves.voltages(), waves.time, window_ns * 1e-9)
+    voltages, window = waves.voltages(), window_ns * 1e-9
+    return (measure.oxide_v(devices, voltages, waves.time, window),
+            measure.oxide_v(measure.varactors(devices), voltages, waves.time, window))
 
 
 def worst(readings):
@@ -31,7 +33,7 @@ def worst(readings):
 
 
 def run(session, points, name="oxide", run_ns=RUN_NS, window_ns=WINDOW_NS):
-    """Simulate each point in one ngspice session and return its (volts, device)."""
+    """Simulate each point in one ngspice session and return its (volts, device) of every device and of the varactors."""
     control = [".control", "set num_threads=1", "set filetype=binary"]
     for index, point in enumerate(points):
         # alterparam needs a reset, and the reset restores .temp, so temp is set after it
@@ -51,11 +53,11 @@ def run(session, points, name="oxide", run_ns=RUN_NS, window_ns=WINDOW_NS):
     for index, point in enumerate(points):
         raw_path = Path(session.folder) / f"{name}_{index}.raw"
         try:
-            volts, device = read_oxide(devices, raw_path, window_ns)
+            (volts, device), (varactor_volts, varactor) = read_oxide(devices, raw_path, window_ns)
         finally:
             raw_path.unlink(missing_ok=True)
-        print(f"  {point.label()}  oxide {volts:.3f} V at {device}", flush=True)
-        readings.append((volts, device))
+        print(f"  {point.label()}  oxide {volts:.3f} V at {device}, varactors {varactor_volts:.3f} V at {varactor}", flush=True)
+        readings.append(((volts, device), (varactor_volts, varactor)))
     return readings
 
 
@@ -63,9 +65,13 @@ def oxide_bench(session):
     print(f"oxide at {HIGH_VDD:g} V, last {WINDOW_NS:g} ns of {RUN_NS:g} ns from a kick", flush=True)
     points = [Point(code, vtune, HIGH_VDD, temp) for temp in TEMPERATURES for code, vtune in CASES]
     readings = run(session, points)
-    index = worst(readings)
-    print(f"worst at {points[index].label()}, {readings[index][1]}")
-    print(f"oxide_v = {readings[index][0]:.3f}")
+
+    # every device, then the varactors alone, whose figure a gate held at the rail would hide
+    for name, part in (("oxide_v", 0), ("varactor_oxide_v", 1)):
+        chosen = [reading[part] for reading in readings]
+        index = worst(chosen)
+        print(f"{name.replace('_v', '')} worst at {points[index].label()}, {chosen[index][1]}")
+        print(f"{name} = {chosen[index][0]:.3f}")
 
 
 def main(arguments=None):
