@@ -4,7 +4,8 @@ import re
 import subprocess
 import sys
 
-from vco import kit, trim
+from vco import kit, measure, trim
+from vco.raw import read_raw
 
 # The trim bench sweeps supply and temperature itself, so only process and passives are new at the
 # crossings. The lock's corners are those at which it holds tuning_coverage, and the samples those of
@@ -53,11 +54,42 @@ def trim_runs(corner):
     return runs
 
 
+def early_reading_mhz(raw_path, stop_ns):
+    """Frequency over the last 20 cycles before stop_ns less that over the last 20 of the whole run, in MHz."""
+    waves = read_raw(raw_path)
+    time, diff = waves.time, waves.voltage("outp") - waves.voltage("outn")
+    if time[-1] < stop_ns * 1e-9:
+        raise ValueError(f"{raw_path} ends at {time[-1] * 1e9:.1f} ns, before {stop_ns:g} ns")
+    inside = time <= stop_ns * 1e-9
+    return (measure.frequency_ghz(time[inside], diff[inside]) - measure.frequency_ghz(time, diff)) * 1e3
+
+
+def compare_length(stop_ns):
+    """Worst early reading over every tester and extreme run of the guards' trim benches."""
+    worst, where, count = 0.0, None, 0
+    for config, corner in runs():
+        for label in trim_runs(corner):
+            paths = sorted((folder(corner) / "spec" / "trim" / label).glob("*.raw"))
+            if not paths:
+                raise RuntimeError(f"the trim run {label} kept no raw files")
+            for path in paths:
+                shift = early_reading_mhz(path, stop_ns)
+                count += 1
+                if abs(shift) >= abs(worst):
+                    worst, where = shift, f"{label} {path.stem}"
+        print(f"  {corner}: worst so far {worst:+.4f} MHz at {where}", flush=True)
+    print(f"read by {stop_ns:g} ns against the whole run: worst {worst:+.4f} MHz at {where}, {count} runs")
+    return worst
+
+
 def main(arguments):
     # The corners run side by side, each bench spreading its samples over the cores; --read only
-    # reads the logs of an earlier run.
+    # reads the logs of an earlier run, and --length NS compares its runs read by NS with the whole.
+    if len(arguments) == 2 and arguments[0] == "--length":
+        compare_length(float(arguments[1]))
+        return 0
     if arguments not in ([], ["--read"]):
-        print("usage: python3 -m vco.guards [--read]", file=sys.stderr)
+        print("usage: python3 -m vco.guards [--read | --length NS]", file=sys.stderr)
         return 2
     chosen = runs()
     if not arguments:

@@ -26,6 +26,21 @@ def window_figures(time, diff, nodes, end):
     return frequency_ghz(time[inside], diff[inside], CYCLES), means
 
 
+def change_within(time, diff, nodes, end):
+    """Largest change of a node's mean from the first to the second half of the last 20 cycles before end."""
+    inside = time <= end
+    crossings = rising_crossings(time[inside], diff[inside])
+    if len(crossings) < CYCLES + 1:
+        raise ValueError(f"{len(crossings)} rising crossings before {end * 1e9:.0f} ns, {CYCLES + 1} needed")
+    first, middle, last = crossings[-1 - CYCLES], crossings[-1 - CYCLES // 2], crossings[-1]
+
+    def mean(values, start, stop):
+        span = (time >= start) & (time <= stop)
+        return float(np.trapezoid(values[span], time[span]) / (time[span][-1] - time[span][0]))
+
+    return max(abs(mean(values, middle, last) - mean(values, first, middle)) for values in nodes.values())
+
+
 def main(arguments):
     if len(arguments) != 1:
         print("usage: python3 -m vco.settle RUNDIR", file=sys.stderr)
@@ -54,6 +69,10 @@ def main(arguments):
     print(f"shift_mhz = {(early - settled) * 1e3:.3f}")
     print(f"bias_shift_250ns_mv = {max(abs(early_means[name] - last_means[name]) for name in BIAS_NODES) * 1e3:.3f}")
     print(f"bias_change_last_500ns_mv = {max(abs(before_means[name] - last_means[name]) for name in BIAS_NODES) * 1e3:.3f}")
+
+    # movement of the means inside the windows that the osc bench and the frequency runs read
+    print(f"bias_change_in_250ns_window_mv = {change_within(time, diff, nodes, 250e-9) * 1e3:.3f}")
+    print(f"bias_change_in_50ns_window_mv = {change_within(time, diff, nodes, 50e-9) * 1e3:.3f}")
     return 0
 
 
