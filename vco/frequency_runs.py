@@ -17,8 +17,6 @@ CODES = range(16)
 TESTER_VDD, TESTER_TEMP = 1.8, 27.0
 EXTREMES = [(1.62, -40.0), (1.62, 125.0), (1.98, -40.0), (1.98, 125.0)]
 BAND_MHZ = (2400.0, 2480.0)
-RUN_NS = 25.0
-TRIM_RUN_NS = RUN_NS
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
 
 
@@ -92,14 +90,13 @@ def simulate(deck):
     return text
 
 
-def run(session, points, name, stop_ns=RUN_NS):
+def run(session, points, name):
     """Simulate each point in one ngspice session and return its frequency in GHz."""
     control = [".control", "set num_threads=1", "set filetype=binary"]
     for index, point in enumerate(points):
         # alterparam needs a reset, and the reset restores .temp, so temp is set after it
         control += [f"alterparam code={point.code}", f"alterparam vtune={point.vtune}", f"alterparam vdd={point.vdd}",
-                    "reset", f"option temp={point.temp}", f"tran 5p {stop_ns:g}n 0 10p", f"write {name}_{index}.raw",
-                    "destroy all"]
+                    "reset", f"option temp={point.temp}", "tran 5p 25n 0 10p", f"write {name}_{index}.raw", "destroy all"]
     control += [".endc"]
     deck = session.folder / f"{name}.sp"
     deck.write_text("\n".join([f"{name} frequency runs", f".include {session.header}", f".include {session.netlist}",
@@ -125,7 +122,7 @@ def trim_bench(session):
     # tester step: every code at both tuning ends, 27 C and 1.8 V
     print("tester counts at 27 C and 1.8 V", flush=True)
     tester = [Point(code, vtune, TESTER_VDD, TESTER_TEMP) for code in CODES for vtune in TUNING_EDGES]
-    measured = run(session, tester, "tester", TRIM_RUN_NS)
+    measured = run(session, tester, "tester")
     counts = {code: {} for code in CODES}
     for point, frequency in zip(tester, measured):
         counts[point.code][point.vtune] = trim.count_from_frequency(frequency * 1e9)
@@ -137,7 +134,7 @@ def trim_bench(session):
     # same die again, then the picked code at each supply and temperature extreme
     print("picked code over supply and temperature", flush=True)
     check = [tester[0]] + [Point(code, vtune, vdd, temp) for vdd, temp in EXTREMES for vtune in TUNING_EDGES]
-    again = run(session, check, "extremes", TRIM_RUN_NS)
+    again = run(session, check, "extremes")
     if again[0] != measured[0]:
         raise RuntimeError(f"the repeated first run gave {again[0]!r} GHz against {measured[0]!r} GHz, "
                            "so the runs were not all on one mismatch sample")

@@ -198,6 +198,30 @@ The pictures come from `make pictures`, which draws them from the built GDS.
 ![vco_bank](doc/layout_vco_bank.png)
 ![vco_varactor](doc/layout_vco_varactor.png)
 
+### Mismatch of merged fingers
+
+The macro's benches simulate a copy of each extracted cell in which every set of identical parallel
+fingers is written once (layout/merge.py), so that the whole macro runs about as fast as its schematic.
+The kit's MOS cards divide each mismatch sigma by sqrt(l*w*mult) and use mult nowhere else, so the
+merge writes mult=count beside m=count, and a merged device draws the mismatch of its whole area.
+Before, with mult left at 1, each merged device drew the mismatch of one finger for all of them, which
+made the pair's threshold mismatch about 7 times too wide (48 fingers a side) and a varactor side's
+about 23 times (528 fingers). Netgen's setup deletes mult on MOS devices, so LVS does not see it.
+
+The table gives the eight fixed-seed samples at tt on the same circuit (the extracted core of revision
+637389f, before the band-coded tail) with each merge. The columns come from `signoff sim
+signoff/vco.toml osc --corner tt` and `signoff sim signoff/vco.toml trim --corner tt`, except the
+coverage with mult at 1, which is the clean-clone CI of 637389f, and the upper edge's drift with mult at 1,
+which is the `make guards` record that set the trim's upper guard before the band-coded tail.
+
+| Over the eight samples at tt | mult = 1 | mult = count |
+|---|---|---|
+| tuning_coverage_mismatch, least margin after trim | 31.2 MHz, sample 5 | 31.6 MHz, sample 5 |
+| upper band edge's fall from the tester to the extremes | up to 15.0 MHz, sample 8 | 12.8 to 13.1 MHz |
+| function_mismatch, least buffer swing at code 7 and 0.9 V | 1.853 V, sample 6 | 1.866 V, sample 8 |
+| supply current at code 7 and 0.9 V | 5.960 to 6.327 mA | 6.090 to 6.310 mA |
+| frequency at code 7 and 0.9 V, standard deviation | 1.81 MHz | 0.84 MHz |
+
 ## What the macro needs from its inductor
 
 The inductor is outside the macro. `make inductor-q` runs negr at ss_hot with the tank's Q swept from
