@@ -292,3 +292,77 @@ nothing. Its findings are listed under their titles.
        tail's mirror and cascode gates are now filtered by res_high_po and MIM, with 1 um mirror
        fingers (record Design failures), for 84 pA/rtHz.
      - phase_noise (stretch) from the model bench at tt; tests/test_leeson.py.
+
+Review of the drawn core, the model and the plan beyond the specification
+-------------------------------------------------------------------------
+
+The revision that drew the four core blocks and brought the model was read again as a designer reads
+it, and the plan for the work past the specification was read against the landed files. The findings
+are listed under their titles. Figures come from the core's four blocks extracted and the buffer from
+its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 28 28
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - oxide over the whole range
+     - The varactors' gate-to-well voltage is (7/9)vdd plus the gate swing, largest at code 0 and 0.3 V,
+       where the fewest switches load the tank. osc at ss, 1.98 V and -40 C with passives high read
+       2.015 V there, against 1.98 V, and ss at 1.98 V and 125 C read 1.996 to 1.998 V. No locked corner
+       held either case.
+     - The lock gained the corner ss_cold_high (ss, 1.98 V, -40 C, passives high). The tail current now
+       follows the band code, from 3.0 mA at code 0 to 4.5 mA at code 15, each bit switching its own
+       binary-weighted segment of the mirror through that segment's cascode, so that the low codes, whose
+       tank loss is least, swing no further than the high ones. The first split, 3.75 mA at code 0, took
+       only 32 mV off (record Design failures). osc at ss_cold_high now reads XXSSCHVAR on the varactors at
+       code 0 and 0.3 V.
+     - oxide_voltage at the five corners, the project's row oxide_range (1.98 V at -40 and 125 C at each
+       corner's process, codes 0 and 15 at the band edges), osc's varactor figure varactor_oxide_v, and
+       make crossings.
+   * - a gate bias that follows the amplitude
+     - A detector slow enough to keep 1 MHz off the gates has made 14% of its step when osc reads the
+       oxide, and a fast one passes the tail's noise to the gates, for -108.8 to -111.4 dBc/Hz in sum.
+     - Not used. The tail current that follows the band code takes its place.
+     - The Leeson estimate of the model bench at tt, which reads the gates' FM term.
+   * - mismatch of merged fingers
+     - layout/merge.py wrote each set of identical fingers once with m=count and mult=1, and the kit's
+       cards divide the mismatch sigma by sqrt(l*w*mult), so a merged device drew the mismatch of one
+       finger: the pair about 7 times too wide, a varactor side about 23 times. The supply current over
+       the eight samples spread from 5.960 to 6.327 mA.
+     - The merge writes mult=count beside m=count. On the same circuit the spread fell to 6.090 to
+       6.310 mA and the frequency's standard deviation at code 7 and 0.9 V from 1.81 to 0.84 MHz (table
+       in the overview, section Mismatch of merged fingers). Both trim guards were then re-derived.
+     - tests/test_merge.py (three identical fingers and an odd one), tuning_coverage_mismatch and
+       function_mismatch, make guards.
+   * - phase-noise margin
+     - The Leeson estimate read -110.4 dBc/Hz at tt against -110, set by the tune node (-113.7), the
+       varactor gates (-116.6) and the tail's AM to FM (-117.2).
+     - The tune feed is 0.5 kohm with 7.9 pF (4.1 ohm at the second harmonic), 2883 um2 more MIM. The
+       gate bias gained a third MIM, 961 um2. The mirror, reference and sense fingers are 7 um by 1.4 um,
+       twice the gate area (882 um2 of mirror against 450). The estimate now reads XXPN dBc/Hz at tt,
+       and the long run at tt and 1.2 V shows the gate, gate-bias and tune means moving by 0.08 mV inside
+       the window that function_typical is read from.
+     - phase_noise (stretch) from the model bench at tt, with its four terms printed; make settle.
+   * - two netlists of the macro
+     - Shorting every estimate element of vco_top would merge the tank and gate nets into vss, and the
+       buffer holds wire capacitors that its own LVS would see with no layout.
+     - Built with the macro drawn as one cell, the work that follows this revision.
+     - Not yet covered.
+   * - CI time with a fifth corner
+     - A fifth corner adds about 1200 s of CPU. The trim bench sets its own supply and temperature, so
+       ss_cold and ss_cold_high would repeat ss_hot's trim.
+     - The lock holds tuning_coverage at tt, ss_hot and ff_cold. The trim's tester and extreme runs keep
+       25 ns, because read by 22 ns the slowest of the guards' runs (ss_hot, 1.98 V, -40 C, 1.5 V) lies
+       0.11 MHz from its 25 ns reading, and 0.20 MHz by 20 ns (python3 -m vco.guards --length). The
+       varactor block's own row runs on its merged extraction, 5.9 s of CPU for three corners against
+       605 s. The corners of vco/ and the Makefile are read from the lock.
+     - The clean-clone CI's wall time in the overview, XXCI.
+   * - generators and decks in Python
+     - vco/datasheet.py holds the datasheet's prose in Python strings, and vco/leeson.py and vco/blocks.py
+       hold their decks as strings.
+     - Built in the work on the datasheet that follows the macro.
+     - Not yet covered.
