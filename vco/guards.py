@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from vco import kit, measure, trim
 from vco.raw import read_raw
@@ -33,11 +34,28 @@ def sample_count():
     return int(rows[0]["samples"])
 
 
-def start(config, corner):
-    """Start the trim bench at one corner in a folder of its own, with the mismatch samples at tt only."""
+# Eight cores: half take tt's nine runs (the corner and its samples) in three waves, and the other
+# half take the other corners' single runs, one run a core, so that no run waits on a shared core.
+CORES = 8
+TYPICAL_CORES = 4
+
+
+def command(config, corner):
+    """Trim bench at one corner in a folder of its own, with the mismatch samples at tt only."""
     samples = [] if corner == TYPICAL else ["--samples", "0"]
-    return subprocess.Popen(["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder(corner)), *samples],
-                            cwd=kit.ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    cores = TYPICAL_CORES if corner == TYPICAL else 1
+    return ["signoff", "sim", config, "trim", "--corner", corner, "--out", str(folder(corner)), "-j", str(cores), *samples]
+
+
+def run_all(chosen):
+    """Run tt's bench beside the others, which share the remaining cores one run a core."""
+    quiet = {"cwd": kit.ROOT, "stdout": subprocess.DEVNULL, "stderr": subprocess.DEVNULL}
+    typical = [subprocess.Popen(command(config, corner), **quiet) for config, corner in chosen if corner == TYPICAL]
+    with ThreadPoolExecutor(max_workers=CORES - TYPICAL_CORES) as pool:
+        list(pool.map(lambda run: subprocess.run(command(*run), **quiet),
+                      [(config, corner) for config, corner in chosen if corner != TYPICAL]))
+    for process in typical:
+        process.wait()
 
 
 def trim_runs(corner):
@@ -93,9 +111,7 @@ def main(arguments):
         return 2
     chosen = runs()
     if not arguments:
-        running = [start(config, corner) for config, corner in chosen]
-        for process in running:
-            process.wait()
+        run_all(chosen)
     rises, falls = {}, {}
     for config, corner in chosen:
         print(f"trim at {corner} ({config})", flush=True)

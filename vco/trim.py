@@ -14,12 +14,13 @@ BAND_MHZ = (2400, 2480)
 
 # Worst drift of the picked code's edges from the tester reading to the supply and temperature
 # extremes, over the locked corners, the process and passive crossings and the eight mismatch
-# samples (make guards), on the extracted core. The lower edge rises most at ss with res and cap
-# high, from 27 C and 1.8 V to 1.98 V and -40 C; the upper edge falls most on mismatch sample 8 at
-# tt, to 1.62 V and 125 C. Each guard is that drift and a margin, so a die whose edge reads just
+# samples (make guards), on the extracted core with the tail current following the band code and
+# each merged device drawing the mismatch of its whole area. The lower edge rises most at ss with res
+# and cap high, from 27 C and 1.8 V to 1.98 V and -40 C; the upper edge falls most at ff with res and
+# cap high, to 1.62 V and 125 C. Each guard is that drift and a margin, so a die whose edge reads just
 # inside its guard still covers the band when the edge drifts by that much.
-DRIFT_LOW_MHZ = 70.5
-DRIFT_HIGH_MHZ = 15.0
+DRIFT_LOW_MHZ = 66.3
+DRIFT_HIGH_MHZ = 15.2
 GUARD_MARGIN_MHZ = 4
 GUARD_LOW_MHZ = round(DRIFT_LOW_MHZ + GUARD_MARGIN_MHZ)
 GUARD_HIGH_MHZ = round(DRIFT_HIGH_MHZ + GUARD_MARGIN_MHZ)
