@@ -6,6 +6,9 @@ noise: tuning-port and varactor gate noise at 1 MHz
 
 .include drive.spice
 
+* KLU, which the sign-off's option line may turn on, breaks .noise
+.options sparse
+
 * enable through 1 kohm
 Ven en_source 0 {vdd}
 Ren en_source en 1k

@@ -4,6 +4,7 @@ import math
 import re
 import shutil
 import subprocess
+import types
 from pathlib import Path
 
 import numpy as np
@@ -153,6 +154,17 @@ def test_garbled_noise_plot_raises(damage):
 def test_klu_lines_are_found_outside_comments():
     text = "* KLU breaks .noise\n.options sparse\n.options klu reltol=1e-4\nset klu\n"
     assert leeson._klu_lines(text) == [".options klu reltol=1e-4", "set klu"]
+
+
+def test_noise_decks_take_klu_out_of_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.option seed=1 reltol=1e-4 klu\n.temp 27\n")
+    session = types.SimpleNamespace(folder=tmp_path, header=header, netlist=tmp_path / "cells.spice")
+    text = leeson.deck_text(session, "title", ".end")
+    copy = tmp_path / "noise_header.spice"
+    assert f".include {copy}" in text and f".include {header}" not in text
+    assert copy.read_text() == ".param vdd=1.8\n.option seed=1 reltol=1e-4\n.temp 27\n"
+    assert leeson._klu_lines(copy.read_text()) == []
 
 
 # res_high_po noise in .noise

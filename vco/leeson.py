@@ -331,8 +331,18 @@ def standalone_session(corner_name="tt", schematic=False):
     return session
 
 
+def sparse_header(session):
+    """The session's header with KLU taken out of its option lines: the transient benches may run on KLU,
+    but .noise runs on Sparse only."""
+    path = Path(session.folder) / "noise_header.spice"
+    lines = [re.sub(r"(?i)\s+klu\b", "", line) if re.match(r"(?i)^\s*\.options?\b", line) else line
+             for line in Path(session.header).read_text().splitlines()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def deck_text(session, title, body):
-    return "\n".join([title, f".include {session.header}", f".include {session.netlist}", body])
+    return "\n".join([title, f".include {sparse_header(session)}", f".include {session.netlist}", body])
 
 
 def _klu_lines(text):
@@ -345,7 +355,7 @@ def run_deck(session, name, text):
     deck.write_text(text)
 
     # KLU gives wrong .noise results, so no line of ours may turn it on
-    for source in (deck, session.header, session.netlist):
+    for source in (deck, Path(session.folder) / "noise_header.spice", session.netlist):
         found = _klu_lines(Path(source).read_text(errors="replace"))
         if found:
             raise RuntimeError(f"{source} turns on KLU, which breaks .noise: {found[0].strip()}")

@@ -342,15 +342,17 @@ mostly set.
 
 Trim the band once on the tester. Count the output divided by 16 in a 1 ms gate for every code at
 0.3 and 1.5 V, at 27 C and 1.8 V, and pass the counts to `python3 -m vco.trim COUNTS`. It prints the code
-whose worse edge margin is largest after a guard band for each edge: 74 MHz at the lower edge and
+whose worse edge margin is largest after a guard band for each edge: 70 MHz at the lower edge and
 19 MHz at the upper. `make guards` gives them. It runs the trim bench at the locked corners that
-tuning_coverage is held at, the four process and passive crossings and the eight mismatch samples, with
-the four core blocks extracted. Its last run, made when the lock had four corners (ss_cold repeats the
-process and passives of ss_hot), found the lower edge rising by up to 70.5 MHz (ss with resistors and
-capacitors high, to 1.98 V and -40 C) and the upper edge falling by up to 15.0 MHz (tt, sample 8, to
-1.62 V and 125 C), and each guard adds 4 MHz. With these guards the trim picks some codes differently, and in the whole run and the
-crossings of this revision the lower edge rises by 70.4 MHz at most and the upper edge falls by 14.4 MHz
-at most.
+tuning_coverage is held at (tt, ss_hot and ff_cold), the four process and passive crossings and the
+eight mismatch samples at tt, with the four core blocks extracted, the tail current following the band
+code and each merged device drawing the mismatch of its whole area. Its run of this revision on
+2026-12-25 (18 min 24 s on the 8 cores) found the lower edge rising by up to 66.3 MHz (ss with
+resistors and capacitors high, code 7, to 1.98 V and -40 C) and the upper edge falling by up to
+15.2 MHz (ff with resistors and capacitors high, code 7, to 1.62 V and 125 C); each guard adds 4 MHz to
+that and rounds. Over the eight samples the lower edge rises by 47.4 to 50.4 MHz and the upper edge
+falls by 12.6 to 13.0 MHz. The trim bench sets its own supply and temperature, so ss_hot_high repeats
+ss_hot's process and passives, and ff_hot_low repeats ff_cold's; each pair gave the same figures.
 
 ## Running it
 

@@ -107,8 +107,10 @@ At ss with 1.98 V and 125 C, a crossing and not a locked corner, the varactor ga
 their bias of 2vdd/9 at code 0 and 0.3 V, so the gate to n-well voltage reaches 1.996 V (1.984 V at tt,
 1.98 V, -40 C). Raising the bias to 4vdd/17 from seventeen segments of 20.75 um moved it up 26 mV, but
 the varactor block's Q row at 1.5 V fell from 298 to 288.99 at ff_cold, against its 290, because the
-gates sit less far into inversion at the top of the tuning range. The bias stays at 2vdd/9, and the
-crossing is written down as a miss in the record of the crossings.
+gates sit less far into inversion at the top of the tuning range. The bias stays at 2vdd/9. The
+mend is the tail current that follows the band code, 3.0 mA at code 0 to 4.5 mA at code 15: the same
+case reads 1.930 V at ss, 1.98 V, 125 C and 1.924 V at tt, 1.98 V, -40 C (make crossings, extracted
+core).
 
 ## Varactor charge balance read from a short run
 
