@@ -318,7 +318,7 @@ its schematic.
        follows the band code, from 3.0 mA at code 0 to 4.5 mA at code 15, each bit switching its own
        binary-weighted segment of the mirror through that segment's cascode, so that the low codes, whose
        tank loss is least, swing no further than the high ones. The first split, 3.75 mA at code 0, took
-       only 32 mV off (record Design failures). osc at ss_cold_high now reads XXSSCHVAR on the varactors at
+       only 32 mV off (record Design failures). osc at ss_cold_high now reads 1.954 V on the varactors at
        code 0 and 0.3 V.
      - oxide_voltage at the five corners, the project's row oxide_range (1.98 V at -40 and 125 C at each
        corner's process, codes 0 and 15 at the band edges), osc's varactor figure varactor_oxide_v, and
@@ -343,7 +343,7 @@ its schematic.
        varactor gates (-116.6) and the tail's AM to FM (-117.2).
      - The tune feed is 0.5 kohm with 7.9 pF (4.1 ohm at the second harmonic), 2883 um2 more MIM. The
        gate bias gained a third MIM, 961 um2. The mirror, reference and sense fingers are 7 um by 1.4 um,
-       twice the gate area (882 um2 of mirror against 450). The estimate now reads XXPN dBc/Hz at tt,
+       twice the gate area (882 um2 of mirror against 450). The estimate now reads -114.0 dBc/Hz at tt,
        and the long run at tt and 1.2 V shows the gate, gate-bias and tune means moving by 0.08 mV inside
        the window that function_typical is read from.
      - phase_noise (stretch) from the model bench at tt, with its four terms printed; make settle.
@@ -359,8 +359,10 @@ its schematic.
        25 ns, because read by 22 ns the slowest of the guards' runs (ss_hot, 1.98 V, -40 C, 1.5 V) lies
        0.11 MHz from its 25 ns reading, and 0.20 MHz by 20 ns (python3 -m vco.guards --length). The
        varactor block's own row runs on its merged extraction, 5.9 s of CPU for three corners against
-       605 s. The corners of vco/ and the Makefile are read from the lock.
-     - The clean-clone CI's wall time in the overview, XXCI.
+       605 s. The corners of vco/ and the Makefile are read from the lock. The transient and AC benches
+       run on ngspice's KLU solver, which ran 30 ns of the osc deck at tt in 9.2 s against 11.3 s on
+       Sparse and read the same frequency within 4 kHz; the .noise decks keep Sparse.
+     - The clean-clone CI's wall time in the overview: 22 min 53 s on 8 cores for 774aa3f.
    * - generators and decks in Python
      - vco/datasheet.py holds the datasheet's prose in Python strings, and vco/leeson.py and vco/blocks.py
        hold their decks as strings.

@@ -1,21 +1,10 @@
 """Early readings of the trim's frequency runs."""
 
-from pathlib import Path
-
 import numpy as np
 import pytest
 
+from rawfile import write_transient
 from vco import guards
-
-
-def write_raw(path, time, voltages):
-    """Binary raw file of node voltages, as ngspice writes it."""
-    names = ["time", *voltages]
-    lines = ["Title: * run length test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    table = np.column_stack([time, *voltages.values()])
-    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
 def stepped_run(path, before_hz, after_hz, step_ns=16.0, stop_ns=25.0):
@@ -24,7 +13,7 @@ def stepped_run(path, before_hz, after_hz, step_ns=16.0, stop_ns=25.0):
     frequency = np.where(time < step_ns * 1e-9, before_hz, after_hz)
     phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
     wave = 0.4 * np.sin(phase)
-    write_raw(path, time, {"v(outp)": 1.0 + wave / 2, "v(outn)": 1.0 - wave / 2})
+    write_transient(path, time, {"v(outp)": 1.0 + wave / 2, "v(outn)": 1.0 - wave / 2})
 
 
 @pytest.mark.parametrize("before, after", [(2.4405e9, 2.4400e9), (2.4400e9, 2.4405e9)])

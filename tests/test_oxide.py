@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from rawfile import write_transient
 from vco import oxide
 from vco.frequency_runs import Point, Session
 from vco.netlist import mos_devices
@@ -12,16 +13,6 @@ from vco.netlist import mos_devices
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "oxide_deck.spice"
 FREQUENCY = 2.44e9
-
-
-def write_raw(path, time, voltages):
-    """Binary raw file of node voltages, as ngspice writes it."""
-    names = ["time", *voltages]
-    lines = ["Title: * oxide test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {len(time)}", "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
-    table = np.column_stack([time, *voltages.values()])
-    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
 
 
 def steady_nodes(gate_mean, gate_swing, stop=40e-9, step=1e-12):
@@ -37,7 +28,7 @@ def steady_nodes(gate_mean, gate_swing, stop=40e-9, step=1e-12):
 
 def test_read_oxide_of_a_known_sine(tmp_path):
     time, voltages = steady_nodes(0.4, 0.6)
-    write_raw(tmp_path / "run.raw", time, voltages)
+    write_transient(tmp_path / "run.raw", time, voltages)
     every, varactors = oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
     print(f"known sine: {every}, varactors {varactors}")
     assert every == (2.18, "xvaractor") and varactors == (2.18, "xvaractor")
@@ -47,7 +38,7 @@ def test_read_oxide_varactors_apart_from_a_worse_switch(tmp_path):
     # the switch's drain and source at -0.5 V under its gate at 1.98 V: 2.48 V, against 1.98 - (0.4 - 0.6) = 2.18 V
     time, voltages = steady_nodes(0.4, 0.6)
     voltages["left"] = voltages["right"] = np.full_like(time, -0.5)
-    write_raw(tmp_path / "run.raw", time, voltages)
+    write_transient(tmp_path / "run.raw", time, voltages)
     every, varactors = oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
     print(f"switch worst: {every}, varactors {varactors}")
     assert every == (2.48, "xswitch") and varactors == (2.18, "xvaractor")
@@ -60,7 +51,7 @@ def test_read_oxide_missing_file_fails(tmp_path):
 
 def test_read_oxide_garbled_file_fails(tmp_path):
     time, voltages = steady_nodes(0.4, 0.6)
-    write_raw(tmp_path / "run.raw", time, voltages)
+    write_transient(tmp_path / "run.raw", time, voltages)
     whole = (tmp_path / "run.raw").read_bytes()
     (tmp_path / "run.raw").write_bytes(whole[:len(whole) // 2])
     with pytest.raises(ValueError, match="truncated"):
@@ -70,14 +61,14 @@ def test_read_oxide_garbled_file_fails(tmp_path):
 def test_read_oxide_missing_node_fails(tmp_path):
     time, voltages = steady_nodes(0.4, 0.6)
     del voltages["gate"]
-    write_raw(tmp_path / "run.raw", time, voltages)
+    write_transient(tmp_path / "run.raw", time, voltages)
     with pytest.raises(ValueError, match="gate"):
         oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
 
 
 def test_read_oxide_short_run_fails(tmp_path):
     time, voltages = steady_nodes(0.4, 0.6, stop=15e-9)
-    write_raw(tmp_path / "run.raw", time, voltages)
+    write_transient(tmp_path / "run.raw", time, voltages)
     with pytest.raises(ValueError, match="shorter"):
         oxide.read_oxide(mos_devices([DECK]), tmp_path / "run.raw")
 
@@ -108,7 +99,7 @@ def test_bench_prints_each_run_and_the_worst(tmp_path, monkeypatch, capsys):
 
     def simulate(deck):
         for index, swing in enumerate(swings):
-            write_raw(Path(deck).parent / f"oxide_{index}.raw", *steady_nodes(0.4, swing))
+            write_transient(Path(deck).parent / f"oxide_{index}.raw", *steady_nodes(0.4, swing))
         return ""
 
     monkeypatch.setattr(oxide, "DECK", DECK)
@@ -130,7 +121,7 @@ def test_bench_prints_each_run_and_the_worst(tmp_path, monkeypatch, capsys):
 
 def test_bench_fails_on_a_missing_run(tmp_path, monkeypatch):
     def simulate(deck):
-        write_raw(Path(deck).parent / "oxide_0.raw", *steady_nodes(0.4, 0.5))
+        write_transient(Path(deck).parent / "oxide_0.raw", *steady_nodes(0.4, 0.5))
         return ""
 
     monkeypatch.setattr(oxide, "DECK", DECK)

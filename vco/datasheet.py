@@ -53,6 +53,9 @@ SHORT_NAMES = {
     "model_startup": "Start-up margin of the model",
 }
 
+# each band bit drives its segment switch through a 10k/190k divider between the pin and its inverse
+BIT_LOAD = "its driver sources about 10 uA when high and sinks it when low"
+
 # direction, level and load of each port of vco_top
 PINS = {
     "vdd": ("supply", "{supply}", "tank centre tap, varactor n-well and follower drains"),
@@ -60,10 +63,10 @@ PINS = {
     "en": ("input", "CMOS, 0 or vdd", "high enables the tail and the buffer sinks, with 0.1 pF to vss inside"),
     "iref": ("input", "100 uA into the pin", "reference current for the tail mirror"),
     "vtune": ("input", "{tuning}", "fine tuning, a higher voltage gives a lower frequency"),
-    "b0": ("input", "CMOS, 0 or vdd", "band code, LSB"),
-    "b1": ("input", "CMOS, 0 or vdd", "band code"),
-    "b2": ("input", "CMOS, 0 or vdd", "band code"),
-    "b3": ("input", "CMOS, 0 or vdd", "band code, MSB (code 15 is the lowest band)"),
+    "b0": ("input", "CMOS, 0 or vdd", f"band code, LSB; adds 0.1 mA of tail current; {BIT_LOAD}"),
+    "b1": ("input", "CMOS, 0 or vdd", f"band code; adds 0.2 mA of tail current; {BIT_LOAD}"),
+    "b2": ("input", "CMOS, 0 or vdd", f"band code; adds 0.4 mA of tail current; {BIT_LOAD}"),
+    "b3": ("input", "CMOS, 0 or vdd", f"band code, MSB (code 15 is the lowest band); adds 0.8 mA of tail current; {BIT_LOAD}"),
     "outp": ("output", "about 0.8 V DC", "buffered output, drives 50 fF"),
     "outn": ("output", "about 0.8 V DC", "buffered output, drives 50 fF"),
 }

@@ -31,71 +31,91 @@ buffer is not drawn yet, and the inductor lies outside the macro.
 
 ## Results
 
-Each row's worst figure over the locked corners (tt; ss at 1.62 V and 125 C; ss at 1.62 V and -40 C; ff
-at 1.98 V and -40 C) and the eight fixed-seed mismatch samples at tt, from runs of this revision on
-2026-12-25:
+Each row's worst figure over the five locked corners and the eight fixed-seed mismatch samples at tt.
+The corners are tt (1.8 V, 27 C); ss_hot (ss, 1.62 V, 125 C); ss_cold (ss, 1.62 V, -40 C); ff_cold (ff,
+1.98 V, -40 C); and ss_cold_high (ss, 1.98 V, -40 C). Resistors and capacitors are high at the ss
+corners and low at ff_cold. The runs are of this revision's circuit, made on 2026-12-25:
 
-- Extracted: `signoff run signoff/vco.toml`, the whole sign-off, with the pair, tail, bank and varactors
-  drawn and extracted by Magic (capacitance, with the tank wiring's resistance in vco_top) and the
-  buffer from its schematic. It ends SIGNOFF PASS, with both planted faults caught; the stretch row
-  temperature_drift is printed as missed and gates nothing.
-- Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift model --schematic`, the same
-  benches on the SPICE subcircuits in spice/, which hold none of the drawn blocks' wiring.
+- Extracted: the whole sign-off, `signoff run signoff/vco.toml`, from the clean-clone CI of 774aa3f.
+  The pair, tail, bank and varactors are drawn and extracted by Magic (capacitance, with the tank
+  wiring's resistance in vco_top), and the buffer comes from its schematic. It ends SIGNOFF PASS with
+  both planted faults caught. The stretch row temperature_drift is printed as missed and gates
+  nothing.
+- Schematic: `signoff sim signoff/vco.toml osc negr trim bands drift model oxide --schematic` at
+  774aa3f, the same benches on the SPICE subcircuits in spice/. These hold none of the drawn blocks' wiring.
 - Model: vco/model.py fed by its block benches on the extracted core, from the model bench of the
-  whole run (`python3 -m vco.agreement`), `make curves` (band overlap, the coverage after a trim on
-  model counts) and `make drift-split` (drift). A dash marks a row that the model does not give.
+  whole run (`python3 -m vco.agreement`), `make curves` (the coverage after a trim on model counts,
+  and the band overlap, taken from its model curves at 0.3 and 1.5 V by the bands bench's formula)
+  and `make drift-split` (drift). A dash marks a row that the model does not give.
 
 | Row | Limit | Model | Schematic | Extracted |
 |---|---|---|---|---|
-| function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.461 GHz | 2.653 GHz, missed | 2.452 GHz |
-| tuning_coverage, margin after trim | at least 0 MHz | 9.4 MHz, ff_cold | no code covers the band at ff_cold, missed; 16.0 MHz at tt | 21.4 MHz, ff_cold |
-| tuning_coverage_mismatch | at least 0 MHz | - | 15.4 MHz, sample 4 | 31.2 MHz, sample 5 |
-| band_overlap | at least 20% | 89.3%, ss_cold and ff_cold | 89.3%, ff_cold | 88.5%, ff_cold |
+| function_typical, code 7 at 1.2 V, tt | 2.40 to 2.48 GHz | 2.477 GHz | 2.668 GHz, missed | 2.463 GHz |
+| tuning_coverage, margin after trim | at least 0 MHz | 13.7 MHz, ff_cold | no code covers the band at ff_cold, missed; 21.0 MHz at tt | 27.8 MHz, ff_cold |
+| tuning_coverage_mismatch | at least 0 MHz | - | 19.3 MHz, sample 4 | 35.2 MHz, sample 5 |
+| band_overlap | at least 20% | 87.0%, ss_cold_high | 85.1%, ss_cold_high | 85.3%, ss_cold_high |
 | negative_conductance | at least 2.5 | 3.08 (model_startup), ss_hot | 3.53, ss_hot, code 15, 1.5 V | 3.20, ss_hot, code 15, 1.5 V |
-| startup_time | at most 200 ns | - | 14.2 ns, ss_hot, code 15, 1.5 V | 14.9 ns, ss_hot, code 15, 1.5 V |
-| buffer_swing | at least 0.3 V | - | 1.31 V, ss_hot, code 15, 1.5 V | 1.28 V, ss_hot, code 15, 1.5 V |
-| function_mismatch, buffer swing | at least 0.3 V | - | 1.93 V, sample 4 | 1.85 V, sample 6 |
-| supply_current, tt | at most 10 mA | - | 6.28 mA, code 15, 1.5 V | 6.25 mA, code 15, 0.3 V |
-| oxide_voltage | at most 1.98 V | - | 2.009 V, missed, ff_cold, code 0, 0.3 V, varactor | 1.980 V, ff_cold, enable inverter at the supply |
-| tank_wiring_loss, own row | at least 1% | - | 3.79%, ff_cold, code 0, 0.3 V | 3.69%, ff_cold, code 0, 0.3 V |
-| model_agreement | at most 2% | - | 1.20%, tt | 0.84%, ss_cold |
+| startup_time | at most 200 ns | - | 14.1 ns, ss_hot, code 0, 1.5 V | 16.6 ns, ss_cold, code 15, 1.5 V |
+| buffer_swing | at least 0.3 V | - | 1.42 V, ss_hot, code 0, 1.5 V | 1.32 V, ss_hot, code 0, 1.5 V |
+| function_mismatch, buffer swing | at least 0.3 V | - | 1.80 V, sample 4 | 1.73 V, sample 1 |
+| supply_current, tt | at most 10 mA | - | 6.79 mA, code 15, 1.5 V | 6.69 mA, code 15, 0.3 V |
+| oxide_voltage | at most 1.98 V | - | 1.992 V, missed, ss_cold_high, code 0, 0.3 V, varactor | 1.980 V, ff_cold and ss_cold_high, enable inverter; varactors 1.954 V, ss_cold_high, code 0, 0.3 V |
+| oxide_range, own row | at most 1.98 V | - | 1.985 V, missed, ss corners, code 0, 0.3 V, -40 C, varactor | 1.980 V, every corner, enable inverter; varactors 1.948 V, ss corners, code 0, 0.3 V, -40 C |
+| tank_wiring_loss, own row | at least 1% | - | 3.90%, ff_cold, code 0, 0.3 V | 3.79%, ff_cold, code 0, 0.3 V |
+| model_agreement | at most 2% | - | 1.10%, ss_cold_high | 1.40%, ss_cold_high |
 | model_startup, own row | at least 2.5 | - | 3.42, ss_hot | 3.08, ss_hot |
-| phase_noise (stretch), an estimate | at most -110 dBc/Hz | - | -109.6 dBc/Hz, missed | -110.4 dBc/Hz |
-| temperature_drift (stretch) | at most 1.5% | 3.31%, ss_hot and ss_cold | 3.49%, missed, ss_hot | 2.78%, missed, ss_hot and ss_cold |
+| phase_noise (stretch), an estimate | at most -110 dBc/Hz | - | -112.9 dBc/Hz | -114.0 dBc/Hz: tank -120.7, tune -120.4, gates -117.1, tail AM to FM -125.3 |
+| temperature_drift (stretch) | at most 1.5% | 3.54%, ss_hot and ss_cold | 3.84%, missed, ss_hot and ss_cold | 3.00%, missed, ss_hot and ss_cold |
 
 The circuit is centred on its extracted core. The drawn blocks add about 300 fF a side of wiring and
-gate capacitance that the schematic lacks, so on the schematic every band lies about 200 MHz higher,
-and the varactor gates, with less fixed capacitance beside them, swing further; the schematic column
-misses function_typical, tuning_coverage at ff_cold and oxide_voltage for that reason alone. The
-extracted column is the sign-off. The model's coverage margin at ff_cold is smaller than the trim
-bench's because the model reads its band edges about 0.4% high, which the trim turns into a
-different code.
+gate capacitance that the schematic lacks. On the schematic every band therefore lies about 200 MHz
+higher, and the varactor gates, with less fixed capacitance beside them, swing further. The schematic
+column misses function_typical, tuning_coverage at ff_cold, oxide_voltage and oxide_range for that
+reason alone. The extracted column is the sign-off. The model's coverage margin at ff_cold, 13.7 MHz,
+is smaller than the trim bench's 27.8 MHz because the model reads the bands high there (by 0.2 to 1.2%
+in the spot check), and its trim on model counts picks code 13 where the bench picks 12.
+
+oxide_voltage reads 1.980 V at every corner at 1.98 V. The worst device there is the tail's enable
+inverter, whose gate sits at one rail and drain at the other, so no figure can be lower at that
+supply. The varactors, whose oxide this row was short on, now read 1.954 V at most in osc
+(ss_cold_high, code 0, 0.3 V), printed as varactor_oxide_v, and 1.948 V in the project's row
+oxide_range (see Oxide at the ends of the supply and temperature ranges). At tt the supply current is
+4.88 mA at code 0, 5.69 mA at code 7 and 1.2 V, and 6.69 mA at code 15, because the tail current
+follows the band code (3.0 mA at code 0, 100 uA a code step, 4.5 mA at code 15).
+
+model_agreement now reads up to 1.40%, at ss_cold_high and code 0, against 0.84% at worst over four
+corners before the tail followed the band code. The model reads code 0 high by 0.80% at tt and by
+1.12 to 1.40% at the cold corners, and code 15 high by 0.27 to 0.42%. The pair's bench on its tail
+runs at codes 0, 7 and 15, each at its own tail current, and the model interpolates between them.
 
 The list signoff/pending, which CI prints, holds what is still open: the stretch row
-temperature_drift, the plan's Kvco budget (below), and two misses at crossings outside the locked
-corners, which the record Crossings gives in full: the varactors' oxide reaches 1.998 V at ss, 1.98 V
-and 125 C (code 0, 0.3 V), and the varactor block's own Q row reads 288.4 against 290 at tt, 1.98 V
-and -40 C. The rows tank_wiring_loss and model_startup are the project's own. The first holds the
-bank and varactor wiring resistance of vco_top in the tank loss that negative_conductance divides by,
-and the second is the model row that the planted fault tail_half_units must fail.
+temperature_drift, the plan's Kvco budget (below), and one block row at a crossing outside the
+locked corners, which the record Crossings gives in full: the varactor block's own Q row reads 288.4
+against 290 at tt, 1.98 V and -40 C. The rows tank_wiring_loss, model_startup and oxide_range are the
+project's own. The first holds the bank and varactor wiring resistance of vco_top in the tank loss
+that negative_conductance divides by. The second is the model row that the planted fault
+tail_half_units must fail. The third reads the oxide at 1.98 V at both temperature ends at each
+corner's process.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above come from the extracted core at tt (27 C, 1.8 V), from `make plots`, which runs
 the frequency-run deck at 13 tuning voltages for five codes, each read by 25 ns from a kick near the
-final swing. The steep part of the inversion-mode varactor's C-V lies between 1.0 and 1.4 V. There the
-model bench gives |Kvco| up to 491 MHz/V at tt, 460 at ss_hot, 577 at ss_cold and 500 at ff_cold, each
-on code 0, above the plan's budget of 450 MHz/V; the specification sets no limit on it, and
-signoff/pending keeps it open. The record Tuning curves from the model (`make curves`) draws every
-code at each locked corner.
+final swing. The steep part of the inversion-mode varactor's C-V lies between 1.0 and 1.45 V. There the
+model bench gives |Kvco| up to 604 MHz/V at tt, 543 at ss_hot, 738 at ss_cold, 643 at ff_cold and 775
+at ss_cold_high, each on code 0, above the plan's budget of 450 MHz/V (491 MHz/V at tt when code 0 drew
+4.5 mA); the specification sets no limit on it, and signoff/pending keeps it open. The record Tuning
+curves from the model (`make curves`) draws every code at each locked corner.
 
-The osc bench simulates the extracted core at about 0.29 s per simulated ns. The whole CI, `bash
-.ci/run` on a clean clone of 637389f with HOME empty, took 25 min 58 s on this machine's 8 cores,
-against the 30 minutes that it aims at. Each
-configuration ended SIGNOFF PASS (vco, vco_pair, vco_tail, vco_bank and vco_varactor), and its
-figures equal those of the table above. The datasheet, doc/datasheet.md, is written by `make datasheet` from the
-folders of an earlier clean-clone CI run of this revision's circuit (36aa408, the same figures), `make
-curves`, `make inductor-q` and `make datasheet-records`.
+The transient and AC benches run on ngspice's KLU solver (the `[spice]` options of each configuration)
+and the .noise decks on Sparse, since KLU stops .noise. The whole CI, `bash .ci/run` on a clean clone
+of 774aa3f with HOME empty, took 22 min 53 s on this machine's 8 cores, against the 30 minutes that it
+aims at: 16 min 41 s for the macro's benches, 4 min 36 s for its planted faults, and 1 min 36 s for the
+set-up, the tests, the extraction and the four blocks' own configurations. Each configuration ended SIGNOFF PASS (vco, vco_pair, vco_tail,
+vco_bank and vco_varactor), and its 150 figures lie within 0.1% of those of the whole run of 942ba34 on
+Sparse. The datasheet, doc/datasheet.md, is written by `make datasheet` from the folders of that CI
+run (copied into build/signoff), with `make curves`, `make inductor-q` and `make datasheet-records` of
+this revision.
 
 ## The model
 
@@ -124,9 +144,10 @@ The model bench compares the model with the whole macro at codes 0, 7 and 15 and
 corner. The varactor gates and the tune node sit behind slow feeds, and their means shift once the tank
 swings, so the transistor runs start from the charge that the model's varactor bench found (an .ic on
 the gate bias, gates and tune node) and print the remaining drift of those nodes beside each frequency,
-46 mV/us at most at the compared points. model_agreement reads 0.49% at tt, 0.56% at ss_hot, 0.84% at
-ss_cold and 0.44% at ff_cold, and code 7 at 1.2 V, printed but not bound, 0.28 to 0.60%. The `make
-curves` spot check at five points a corner stays within 0.84%. The settled macro at tt, code 7, 1.2 V
+27 mV/us at most at the compared points. In the whole run of the table of results, model_agreement
+reads 0.80% at tt, 0.64% at ss_hot, 1.22% at ss_cold, 1.12% at ff_cold and 1.40% at ss_cold_high, each
+at code 0, and code 7 at 1.2 V, printed but not bound, 0.44 to 0.78%. The `make
+curves` spot check at five points a corner stays within 1.43%, the largest at code 0 and 0.3 V. The settled macro at tt, code 7, 1.2 V
 (`make settle`, 4 us, run before the tail's gate filters) runs 0.8% below the model, because the tank's
 common-mode second harmonic, which the pure sine of the block benches lacks, rectifies a current through
 the varactors that lowers the gate bias (see Settling of the varactor bias).
@@ -134,45 +155,57 @@ the varactors that lowers the gate bias (see Settling of the varactor bias).
 The model also prints its start-up margin, gm_ratio, at code 15 and 1.5 V, which the project's row
 model_startup holds at 2.5 or more, and the least differential inductance that keeps that margin at
 Q 10: 0.81 nH at tt and 1.22 nH at ss_hot, against the 2.5 nH used. The planted fault tail_half_units
-draws the tail's output branch with half its units, in the subcircuit and the layout script together;
-the model's margin then falls to 1.72 at ss_hot while the transistors still oscillate at every
-compared point.
+draws the base segment of the tail's output branch with 16 fingers in place of 60, in the subcircuit
+and the layout script together, so that code 15 carries about 2.3 mA in place of 4.5 mA; the model's
+margin then falls to 1.79 at ss_hot, under its 2.5, in the fault run of the same CI. There the
+transistors still oscillate at the compared points that the model presets (codes 7 and 15 at 0.9 V,
+code 7 at 1.2 V), and the model leaves code 0 silent, so no transistor run is made there.
 
 ### Phase noise
 
-The Leeson estimate (vco/leeson.py) is taken at the model's carrier at tt, code 8 and 1.195 V for
-2.44 GHz, with the model's amplitude (0.538 V a side) and loaded Q (8.63). It is an estimate, because
+The Leeson estimate (vco/leeson.py) is taken at the model's carrier at tt, code 8 and 1.225 V for
+2.44 GHz, with the model's amplitude (0.471 V a side) and loaded Q (8.62). It is an estimate, because
 ngspice has no periodic noise analysis. Its noise factor sums only the macro's own elements from
 ngspice's per-element .noise, with Rael and Abidi's pair and tail terms from Physical processes of
-phase noise in differential LC oscillators; the bench's own vtune feed is shorted.
+phase noise in differential LC oscillators; the bench's own vtune feed is shorted. The .noise decks
+run on the Sparse solver, since KLU, which the transient benches use, breaks .noise.
 
-The figures below come from the model bench at tt alone (`signoff sim signoff/vco.toml model --corner
-tt --samples 0`), run after the tuning feed went to 0.5 kohm with 7.9 pF and the gate bias got a third
-MIM. The whole sign-off has not been rerun since, so the table of results still gives -110.4 dBc/Hz.
+The figures come from the model bench at tt in the whole run of the table of results, with the four
+core blocks extracted:
 
 | Term at 1 MHz | dBc/Hz |
 |---|---|
-| tank, pair and tail (Leeson, noise factor 7.47) | -121.5 |
-| tune node, 0.5 kohm feed (Kvco -421 MHz/V) | -121.3 |
-| varactor gates in common mode (390 MHz/V) | -117.6 |
-| tail current, AM to FM (84 pA/rtHz, df/dI_tail -23.5 MHz/mA) | -117.1 |
-| total | -112.9 |
+| tank, pair and tail (Leeson, noise factor 6.73) | -120.7 |
+| tune node, 0.5 kohm feed with 7.9 pF (Kvco -466 MHz/V, 2.9 nV/rtHz) | -120.4 |
+| varactor gates in common mode (418 MHz/V, 4.7 nV/rtHz) | -117.1 |
+| tail current, AM to FM (62.8 pA/rtHz, df/dI_tail -12.2 MHz/mA) | -125.3 |
+| total | -114.0 |
 
-With the 0.35 x 1.9 um tuning feed and 2.1 pF, the tune node gave -113.7 dBc/Hz and the gates -116.6,
-for -110.4 in all. The tail first carried 862 pA/rtHz at 1 MHz, the reference device's flicker
-through the 45:1 mirror, for -96.8 dBc/Hz in all; its mirror and cascode gates are now filtered
-(record Design failures). The vtune pin adds -130.5 dBc/Hz for each 1 nV/rtHz of noise on it at
-1 MHz, falling 20 dB a decade, so a loop filter with 10 nV/rtHz at the pin would add as much as the
-macro itself. The gates' term and the tail's now set the estimate, which clears -110 dBc/Hz by 2.9 dB.
+The estimate clears the plan's -113 dBc/Hz by 1.0 dB and the stretch row's -110 by 4.0 dB. Three
+levers brought it there from -110.4 dBc/Hz:
+
+- the tuning feed, from 0.35 x 1.9 um of res_high_po with 2.1 pF to 1.41 x 1 um (0.5 kohm) with
+  7.9 pF, 4.1 ohm at the second harmonic, for 2883 um2 more MIM: the tune node's term went from
+  -113.7 to -120.4 dBc/Hz;
+- a third MIM on the gate bias, 5.8 pF in all (961 um2 more): the gates' term went from -116.6 to
+  -117.1 dBc/Hz, which the record Design failures explains;
+- the tail's mirror, reference and sense fingers at 7 by 1.4 um, twice the mirror's gate area (882 um2
+  against 450), with df/dI_tail now taken from the pair's bench at the carrier's code and its own
+  tail current (-12.2 MHz/mA, against -23.5 from the fixed tail): the tail's AM-to-FM term went from
+  -117.1 to -125.3 dBc/Hz.
+
+The vtune pin adds -129.7 dBc/Hz for each 1 nV/rtHz of noise on it at 1 MHz, falling 20 dB a decade,
+so a loop filter with 10 nV/rtHz at the pin would add about as much as the macro itself. The gates'
+term now sets the estimate.
 
 ### Temperature drift
 
 `make drift-split` splits the drift bench's change from -40 to 125 C with the model, moving one
-block's data at a time from cold to hot at the cold amplitude. At tt the frequency falls 75.0 MHz:
-the varactor's C-V 67.3 MHz, the pair, tail and buffer 34.1 MHz, the bank nothing, and the smaller
-amplitude when hot gives 23.9 MHz back. The varactor's share is 88.6 to 91.8% at every locked corner.
-Three attempts on the varactor's gate bias are in the record
-Design failures; none was kept.
+block's data at a time from cold to hot at the cold amplitude. In its run of this revision, at tt the
+frequency at code 7 and 0.9 V falls 81.6 MHz: the varactor's C-V 69.8 MHz, the pair, tail and buffer
+34.3 MHz, the bank nothing, the smaller amplitude when hot gives 19.8 MHz back, and the interaction of
+the parts 2.6 MHz. The varactor's share is 79.1 to 87.7% at the five locked corners. Three attempts on
+the varactor's gate bias are in the record Design failures; none was kept.
 
 ## Layout
 
@@ -222,11 +255,18 @@ which is the `make guards` record that set the trim's upper guard before the ban
 | supply current at code 7 and 0.9 V | 5.960 to 6.327 mA | 6.090 to 6.310 mA |
 | frequency at code 7 and 0.9 V, standard deviation | 1.81 MHz | 0.84 MHz |
 
+With the tail current following the band code, the whole run of the table of results gives, over the
+same eight samples: tuning_coverage_mismatch 35.2 MHz at least (sample 5), function_mismatch 1.735 V
+at least (sample 1), the supply current at code 7 and 0.9 V from 5.618 to 5.858 mA, and the frequency
+there with a standard deviation of 0.46 MHz (2560.6 MHz mean, eight samples, n - 1 in the divisor).
+The trim guards of Using the macro were derived after the fix, on this circuit.
+
 ## What the macro needs from its inductor
 
 The inductor is outside the macro. `make inductor-q` runs negr at ss_hot with the tank's Q swept from
-6 to 10, with the four core blocks extracted: negative_conductance holds its 2.5 down to a Q of 7.49 at
-2.44 GHz (2.515 at 7.54). The inductor must therefore hold a differential Q of at least 7.5 at
+6 to 10, with the four core blocks extracted. Its run of this revision, with the tail current following
+the band code, finds negative_conductance holding its 2.5 down to a Q of 7.49 at 2.44 GHz (2.515 at
+7.54); code 15 keeps the 4.5 mA that start-up needs, and the least ratio is at code 15 and 1.5 V. The inductor must therefore hold a differential Q of at least 7.5 at
 2.44 GHz and 125 C, which is at most 2.55 ohm of series resistance a half of 1.25 nH. A top-metal
 spiral whose resistance rises with a tc1 of 3.5e-3/K then needs a Q of at least 10.1 at 27 C. At the
 Q of 10 that the benches assume at every temperature, the least ratio at ss_hot is 3.20. The model's
@@ -262,18 +302,23 @@ runs.
 
 Over the last 500 ns of every run the gate, gate-bias and tune means move by less than 1 mV, so the
 settled column is read on a settled bias. The table was run before the tuning feed went to 0.5 kohm
-with 7.9 pF and the gate bias to 5.8 pF. Since then only the case at tt and 1.2 V was rerun
-(`signoff sim tb/records.toml settle --corner tt --at vtune=1.2`): it settles at 2447.6 MHz, reads
-7.7 MHz above that at 250 ns and 11.8 MHz at 50 ns, and its bias moves 0.30 mV over the last 500 ns.
-What the table means for the figures of CI:
+with 7.9 pF, the gate bias to 5.8 pF and the tail current to follow the band code. After those
+changes the case at tt and 1.2 V was run again (`signoff sim tb/records.toml settle --corner tt --at
+vtune=1.2`, extracted core). It settles at 2455.4 MHz and reads 7.6 MHz above that at 250 ns and
+11.5 MHz at 50 ns. Inside the windows that the figures are read from, the last 20 cycles before 250 ns
+(osc, function_typical) and before 50 ns (standing for the frequency runs), the gate, gate-bias and
+tune means move by 0.08 mV and 0.25 mV, and over the last 500 ns by 0.42 mV, all within 1 mV (printed
+by `python3 -m vco.settle` as bias_change_in_250ns_window_mv and bias_change_in_50ns_window_mv). The
+other cases of the table were not run again. What the table means for the figures of CI:
 
-- function_typical reads 2.455 GHz at 250 ns and settles at 2.448 GHz at tt, still inside 2.40 to
+- function_typical reads 2.463 GHz at 250 ns and settles at 2.455 GHz at tt, still inside 2.40 to
   2.48 GHz.
 - The trim, tuning_coverage and band_overlap rest on the band edges at 0.3 and 1.5 V, where the C-V is
-  flat and the bias moves by 2.5 mV at most: their early readings lie within 0.6 MHz of settled at tt.
-- The drift bench reads code 7 at 0.9 V. At ss its 125 C reading lies 14.4 MHz above settled while its
-  -40 C reading is settled, so the settled drift at ss is about 0.6 percentage points larger than
-  the 2.86% that CI gives; temperature_drift is a stretch row, missed either way.
+  flat and the bias moved by 2.5 mV at most in the table: their early readings lay within 0.6 MHz of
+  settled at tt.
+- The drift bench reads code 7 at 0.9 V. At ss its 125 C reading lay 14.4 MHz above settled while its
+  -40 C reading was settled, so the settled drift at ss is larger than the figure that CI gives;
+  temperature_drift is a stretch row, missed either way.
 
 The settling comes from the divider's impedance. Sixteen times its current would bring the time
 constant to about 60 ns, but the 80 uA would take the supply current at tt past the plan's 6.3 mA, and
@@ -293,21 +338,28 @@ Makefile (`python3 -m vco.kit --list`) and the scripts in vco/.
 
 | Corner | Code 0, 0.3 V, -40 C | Code 15, 1.5 V, -40 C | Code 0, 0.3 V, 125 C | Code 15, 1.5 V, 125 C |
 |---|---|---|---|---|
-| ss_cold_high | 2.017 V, varactor | 1.980 V, enable inverter | 1.995 V, varactor | 1.980 V, enable inverter |
-| tt | 1.985 V, varactor | 1.980 V, enable inverter | 1.980 V, enable inverter | 1.980 V, enable inverter |
+| tt | 1.920 V | 1.765 V | 1.894 V | 1.730 V |
+| ss_hot, ss_cold, ss_cold_high | 1.948 V | 1.771 V | 1.923 V | 1.731 V |
+| ff_cold | 1.885 V | 1.749 V | 1.863 V | 1.722 V |
 
-These come from `signoff sim signoff/vco.toml oxide` at each corner, with the four core blocks
-extracted and the buffer from its schematic. The row misses at both, since the tail current does not
-yet follow the band code, and it is on the pending list. The other three corners were not run.
+The table gives the varactors' figure, varactor_oxide_v, from the oxide bench of the whole run in the
+table of results (extracted core). The three ss corners share their process and passives, so the
+bench, which sets its own supply and temperature, gives them the same figures. The row's own figure,
+the largest over every device, is 1.980 V in each case: the tail's enable inverter, whose gate sits at
+one rail and drain at the other (xdut.xtail.xm29 or xm55). The row is met at every corner.
 
-At ss_cold_high, code 0 and 0.3 V, the osc bench reads 2.015 V at 250 ns from enable, 2 mV below the
-short run. The difference is the tail's filtered cascode gate, which in osc is still charging after
-enable (1.290 V at 250 ns against 1.344 V from the operating point), so osc draws 6.26 mA against
-6.33 mA and swings 10 mV less. Longer runs of the same deck at ss_cold_high (ngspice outside the
-benches) show that 40 ns is enough. At code 0, 0.3 V and -40 C, run for 150 ns, the reading is 2.017 V
-over every 20 ns window that ends at 30 ns or later. At code 15, 1.5 V and -40 C and at code 0, 0.3 V and
-125 C, run for 100 ns, the envelope moves by less than 0.3% after 10 ns and the reading does not change
-after 25 ns. A corner takes 58 s of one core, against 110 s for one 250 ns osc run.
+The mend was the tail current that follows the band code. Before it, with 4.5 mA at every code, the
+bench read 2.017 V on the varactors at ss_cold_high and 1.985 V at tt (code 0, 0.3 V, -40 C), and osc
+read 2.015 V at ss_cold_high, code 0 and 0.3 V (xdut.xvaractor.xm0), the case that the mend was sized
+on. With 3.0 mA at code 0, osc reads 1.954 V there. A gate bias that follows the amplitude was not
+used: a detector slow enough to keep 1 MHz off the gates would still be settling when osc reads the
+oxide, and a fast one passes the tail's noise to the gates.
+
+At ss_cold_high, code 0 and 0.3 V, longer runs of the same deck (ngspice outside the benches, before
+the mend) showed that 40 ns is enough: run for 150 ns, the reading was the same over every 20 ns window
+that ends at 30 ns or later, and at the other cases, run for 100 ns, the envelope moved by less than
+0.3% after 10 ns. A corner takes about a minute of one core, against about two minutes for one 250 ns
+osc run.
 
 ## Noise at the tuning port
 
@@ -336,7 +388,7 @@ mostly set.
 | vss | ground | 0 V | |
 | en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
 | iref | input | 100 uA sunk | reference current from the chip's bias |
-| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 0.5 kohm and 7.9 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -130.5 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
+| vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 0.5 kohm and 7.9 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -129.7 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
 | b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band. Each bit also switches its share of the tail current and carries 10 uA through the tail's switch divider |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 

@@ -17,10 +17,10 @@ The pins are listed in the port order of vco_top.
 | `en` | input | CMOS, 0 or vdd | high enables the tail and the buffer sinks, with 0.1 pF to vss inside |
 | `iref` | input | 100 uA into the pin | reference current for the tail mirror |
 | `vtune` | input | 0.3 to 1.5 V | fine tuning, a higher voltage gives a lower frequency |
-| `b0` | input | CMOS, 0 or vdd | band code, LSB |
-| `b1` | input | CMOS, 0 or vdd | band code |
-| `b2` | input | CMOS, 0 or vdd | band code |
-| `b3` | input | CMOS, 0 or vdd | band code, MSB (code 15 is the lowest band) |
+| `b0` | input | CMOS, 0 or vdd | band code, LSB; adds 0.1 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
+| `b1` | input | CMOS, 0 or vdd | band code; adds 0.2 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
+| `b2` | input | CMOS, 0 or vdd | band code; adds 0.4 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
+| `b3` | input | CMOS, 0 or vdd | band code, MSB (code 15 is the lowest band); adds 0.8 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
 | `outp` | output | about 0.8 V DC | buffered output, drives 50 fF |
 | `outn` | output | about 0.8 V DC | buffered output, drives 50 fF |
 
@@ -49,23 +49,26 @@ Each row gives its worst figure over the locked corners and, where the row asks 
 
 | Parameter | Limit | Worst | Where | Typical | Status, from | Run |
 |---|---|---|---|---|---|---|
-| Start-up to 90% of the final amplitude | at most 200 ns | 14.90 ns | ss_hot, code 15, 1.5 V | 10.19 to 14.09 ns | met, extracted | whole run |
-| Coverage margin after trim | at least 0 MHz | 21.37 MHz | ff_cold | 32.05 MHz | met, extracted | whole run |
-| Coverage margin after trim, mismatch samples | at least 0 MHz | 31.21 MHz | tt, sample 5 | 31.21 to 33.94 MHz (8 samples) | met, extracted | whole run |
-| Overlap of adjacent codes | at least 20 % | 88.46 % | ff_cold | 90.56 % | met, extracted | whole run |
-| Negative conductance over tank loss | at least 2.5 | 3.199 | ss_hot, code 15, 1.5 V | 3.965 to 6.609 | met, extracted | whole run |
-| Output swing, differential peak-to-peak | at least 0.3 V | 1.282 V | ss_hot, code 15, 1.5 V | 1.534 to 2.106 V | met, extracted | whole run |
-| Supply current, reference included | at most 10 mA | 6.252 mA | tt, code 15, 0.3 V | 6.234 to 6.252 mA | met, extracted | whole run |
-| Largest gate-oxide voltage | at most 1.98 V | 1.980 V | ff_cold, code 0, 0.3 V | 1.800 to 1.831 V | met, extracted | whole run |
-| Frequency at code 7 and 1.2 V | 2.4 to 2.48 GHz | 2.452 GHz | tt, code 7, 1.2 V | 2.452 GHz | met, extracted | whole run |
-| Output swing at code 7 and 0.9 V, mismatch samples | at least 0.3 V | 1.853 V | tt, code 7, 0.9 V, sample 6 | 1.853 to 1.889 V (8 samples) | met, extracted | whole run |
-| Model frequency against transistors | at most 2 % | 0.8380 % | ss_cold | 0.4909 % | met, model | whole run |
-| Phase noise at 1 MHz, estimate (stretch) | at most -110 dBc/Hz | -110.4 dBc/Hz | tt | -110.4 dBc/Hz | met, model | whole run |
-| Frequency drift from -40 to 125 C (stretch) | at most 1.5 % | 2.776 % | ss_hot | 2.461 % | missed, extracted | whole run |
-| Wiring share of the tank loss (project row) | at least 1 % | 3.693 % | ff_cold, code 0, 0.3 V | 3.832 to 5.669 % | met, extracted | whole run |
-| Start-up margin of the model (project row) | at least 2.5 | 3.078 | ss_hot | 3.933 | met, model | whole run |
+| Start-up to 90% of the final amplitude | at most 200 ns | 16.60 ns | ss_cold, code 15, 1.5 V | 12.68 to 14.24 ns | met, extracted | whole run |
+| Coverage margin after trim | at least 0 MHz | 27.80 MHz | ff_cold | 35.98 MHz | met, extracted | whole run |
+| Coverage margin after trim, mismatch samples | at least 0 MHz | 35.20 MHz | tt, sample 5 | 35.20 to 37.65 MHz (8 samples) | met, extracted | whole run |
+| Overlap of adjacent codes | at least 20 % | 85.26 % | ss_cold_high | 90.41 % | met, extracted | whole run |
+| Negative conductance over tank loss | at least 2.5 | 3.199 | ss_hot, code 15, 1.5 V | 3.872 to 4.825 | met, extracted | whole run |
+| Output swing, differential peak-to-peak | at least 0.3 V | 1.322 V | ss_hot, code 0, 1.5 V | 1.494 to 1.839 V | met, extracted | whole run |
+| Supply current, reference included | at most 10 mA | 6.691 mA | tt, code 15, 0.3 V | 4.872 to 6.691 mA | met, extracted | whole run |
+| Largest gate-oxide voltage | at most 1.98 V | 1.980 V | ff_cold, code 0, 0.3 V | 1.800 V | met, extracted | whole run |
+| Frequency at code 7 and 1.2 V | 2.4 to 2.48 GHz | 2.463 GHz | tt, code 7, 1.2 V | 2.463 GHz | met, extracted | whole run |
+| Output swing at code 7 and 0.9 V, mismatch samples | at least 0.3 V | 1.735 V | tt, code 7, 0.9 V, sample 1 | 1.735 to 1.758 V (8 samples) | met, extracted | whole run |
+| Model frequency against transistors | at most 2 % | 1.397 % | ss_cold_high | 0.8007 % | met, model | whole run |
+| Phase noise at 1 MHz, estimate (stretch) | at most -110 dBc/Hz | -114.0 dBc/Hz | tt | -114.0 dBc/Hz | met, model | whole run |
+| Frequency drift from -40 to 125 C (stretch) | at most 1.5 % | 3.003 % | ss_hot | 2.655 % | missed, extracted | whole run |
+| Wiring share of the tank loss (project row) | at least 1 % | 3.792 % | ff_cold, code 0, 0.3 V | 3.919 to 5.771 % | met, extracted | whole run |
+| Start-up margin of the model (project row) | at least 2.5 | 3.080 | ss_hot | 3.934 | met, model | whole run |
+| Largest gate-oxide voltage at 1.98 V and at -40 and 125 C, at code 0 and 0.3 V and code 15 and 1.5 V, at each corner's process (project row) | at most 1.98 V | 1.980 V | tt | 1.980 V | met, extracted | whole run |
 
 A stretch row is reported and gates no release. The model rows compare the Python model, built from block benches at each corner, with the extracted transistors. The phase-noise figure is a Leeson estimate from .noise at the DC point, because ngspice has no periodic noise analysis.
+
+The lock holds tuning_coverage at tt, ss_hot and ff_cold only, because the trim bench sets the supply and temperature of every run itself, so a corner adds a case only by its process and passives, and ss_cold and ss_cold_high hold those of ss_hot. The lock holds supply_current at tt only, because the specification sets the supply current at the typical corner. The lock holds function_typical at tt only, because the band is centred at the typical corner; elsewhere the production trim picks the code. The lock holds phase_noise at tt only, because the specification sets phase noise at the typical corner.
 
 The corners are these:
 
@@ -75,6 +78,7 @@ The corners are these:
 | ss_hot | ss | 1.62 V | 125 C | high | high |
 | ss_cold | ss | 1.62 V | -40 C | high | high |
 | ff_cold | ff | 1.98 V | -40 C | low | low |
+| ss_cold_high | ss | 1.98 V | -40 C | high | high |
 
 ## Tuning
 
@@ -82,40 +86,46 @@ The model bench compares the model with 25 ns runs of the whole macro, whose var
 
 | Corner | Code | vtune | Model | Transistors | Error | Model amplitude a side |
 |---|---|---|---|---|---|---|
-| ff_cold | 0 | 0.9 V | 2813.4 MHz | 2811.0 MHz | +0.09% | 0.684 V |
-| ff_cold | 7 | 0.9 V | 2635.6 MHz | 2623.9 MHz | +0.44% | 0.617 V |
-| ff_cold | 15 | 0.9 V | 2465.1 MHz | 2457.2 MHz | +0.32% | 0.550 V |
-| ff_cold | 7 | 1.2 V | 2576.0 MHz | 2568.8 MHz | +0.28% | 0.595 V |
-| ss_cold | 0 | 0.9 V | 2736.3 MHz | 2728.6 MHz | +0.28% | 0.670 V |
-| ss_cold | 7 | 0.9 V | 2526.4 MHz | 2505.4 MHz | +0.84% | 0.574 V |
-| ss_cold | 15 | 0.9 V | 2320.8 MHz | 2311.3 MHz | +0.41% | 0.476 V |
-| ss_cold | 7 | 1.2 V | 2446.3 MHz | 2431.8 MHz | +0.60% | 0.548 V |
-| ss_hot | 0 | 0.9 V | 2634.9 MHz | 2638.1 MHz | -0.12% | 0.616 V |
-| ss_hot | 7 | 0.9 V | 2443.6 MHz | 2430.0 MHz | +0.56% | 0.517 V |
-| ss_hot | 15 | 0.9 V | 2251.6 MHz | 2246.2 MHz | +0.24% | 0.418 V |
-| ss_hot | 7 | 1.2 V | 2328.5 MHz | 2317.3 MHz | +0.48% | 0.481 V |
-| tt | 0 | 0.9 V | 2747.1 MHz | 2751.2 MHz | -0.15% | 0.660 V |
-| tt | 7 | 0.9 V | 2559.4 MHz | 2546.8 MHz | +0.49% | 0.579 V |
-| tt | 15 | 0.9 V | 2377.1 MHz | 2368.4 MHz | +0.37% | 0.500 V |
-| tt | 7 | 1.2 V | 2461.4 MHz | 2448.3 MHz | +0.54% | 0.547 V |
+| ff_cold | 0 | 0.9 V | 2900.7 MHz | 2868.6 MHz | +1.12% | 0.525 V |
+| ff_cold | 7 | 0.9 V | 2670.0 MHz | 2650.2 MHz | +0.75% | 0.540 V |
+| ff_cold | 15 | 0.9 V | 2464.1 MHz | 2456.1 MHz | +0.33% | 0.551 V |
+| ff_cold | 7 | 1.2 V | 2607.6 MHz | 2596.3 MHz | +0.44% | 0.521 V |
+| ss_cold | 0 | 0.9 V | 2803.6 MHz | 2769.7 MHz | +1.22% | 0.522 V |
+| ss_cold | 7 | 0.9 V | 2546.0 MHz | 2519.4 MHz | +1.05% | 0.501 V |
+| ss_cold | 15 | 0.9 V | 2319.9 MHz | 2310.2 MHz | +0.42% | 0.476 V |
+| ss_cold | 7 | 1.2 V | 2460.3 MHz | 2444.3 MHz | +0.65% | 0.472 V |
+| ss_cold_high | 0 | 0.9 V | 2840.1 MHz | 2801.0 MHz | +1.40% | 0.536 V |
+| ss_cold_high | 7 | 0.9 V | 2570.6 MHz | 2543.9 MHz | +1.05% | 0.518 V |
+| ss_cold_high | 15 | 0.9 V | 2337.0 MHz | 2328.3 MHz | +0.38% | 0.497 V |
+| ss_cold_high | 7 | 1.2 V | 2522.4 MHz | 2502.8 MHz | +0.78% | 0.503 V |
+| ss_hot | 0 | 0.9 V | 2686.5 MHz | 2674.0 MHz | +0.47% | 0.473 V |
+| ss_hot | 7 | 0.9 V | 2456.7 MHz | 2441.1 MHz | +0.64% | 0.446 V |
+| ss_hot | 15 | 0.9 V | 2250.0 MHz | 2243.9 MHz | +0.27% | 0.418 V |
+| ss_hot | 7 | 1.2 V | 2331.8 MHz | 2320.7 MHz | +0.48% | 0.406 V |
+| tt | 0 | 0.9 V | 2821.1 MHz | 2798.7 MHz | +0.80% | 0.511 V |
+| tt | 7 | 0.9 V | 2585.1 MHz | 2566.2 MHz | +0.74% | 0.507 V |
+| tt | 15 | 0.9 V | 2375.6 MHz | 2366.7 MHz | +0.38% | 0.500 V |
+| tt | 7 | 1.2 V | 2477.4 MHz | 2462.8 MHz | +0.59% | 0.474 V |
 
 The steepest Kvco of the model between 0.3 and 1.5 V, over every code, is the following:
 
 | Corner | Kvco | At |
 |---|---|---|
-| ff_cold | -500 MHz/V | code 0, 1.35 V |
-| ss_cold | -577 MHz/V | code 0, 1.33 V |
-| ss_hot | -460 MHz/V | code 0, 1.03 V |
-| tt | -491 MHz/V | code 0, 1.23 V |
+| ff_cold | -643 MHz/V | code 0, 1.33 V |
+| ss_cold | -738 MHz/V | code 0, 1.30 V |
+| ss_cold_high | -775 MHz/V | code 0, 1.44 V |
+| ss_hot | -543 MHz/V | code 0, 1.03 V |
+| tt | -604 MHz/V | code 0, 1.20 V |
 
 The curves below come from the model at each locked corner (curves run).
 
 | Corner | Range of all codes, 0.3 to 1.5 V | Steepest Kvco | At |
 |---|---|---|---|
-| tt | 2201 to 2787 MHz | -491 MHz/V | code 0, 1.23 V |
-| ss_hot | 2104 to 2743 MHz | -460 MHz/V | code 0, 1.03 V |
-| ss_cold | 2129 to 2756 MHz | -577 MHz/V | code 0, 1.33 V |
-| ff_cold | 2306 to 2826 MHz | -500 MHz/V | code 0, 1.35 V |
+| tt | 2200 to 2858 MHz | -604 MHz/V | code 0, 1.20 V |
+| ss_hot | 2103 to 2804 MHz | -543 MHz/V | code 0, 1.03 V |
+| ss_cold | 2129 to 2818 MHz | -738 MHz/V | code 0, 1.30 V |
+| ff_cold | 2305 to 2910 MHz | -643 MHz/V | code 0, 1.33 V |
+| ss_cold_high | 2175 to 2847 MHz | -775 MHz/V | code 0, 1.44 V |
 
 ![Model tuning curves at tt and the worst corners, curves run (build/curves), model](tuning_model.png)
 
@@ -127,7 +137,7 @@ The transistor curves below come from 25 ns frequency runs of the extracted core
 
 ## Start-up
 
-The tail turns on when en rises, and a 1 mV differential kick 9.9 ns after en stands for the imbalance that starts the oscillation. At tt, code 7 and 1.2 V the differential envelope reaches 90% of its final value 12.07 ns after en crosses vdd/2 (whole run, extracted). Note that in this run the envelope already reaches 1 mV 8.8 ns after en, before the kick, so the growth does not start from the kick alone.
+The tail turns on when en rises, and a 1 mV differential kick 9.9 ns after en stands for the imbalance that starts the oscillation. At tt, code 7 and 1.2 V the differential envelope reaches 90% of its final value 13.61 ns after en crosses vdd/2 (whole run, extracted). The envelope reaches 1 mV with the kick, 10.0 ns after en.
 
 ![Start-up from enable, osc bench, tt, code 7, 1.2 V, extracted core, whole run (build/signoff/vco)](startup.png)
 
@@ -135,54 +145,54 @@ The frequency settles more slowly than the amplitude, because the varactors' gat
 
 ## Phase noise
 
-The phase noise is an estimate, because ngspice has no periodic noise analysis. The model gives the carrier, amplitude and loaded Q at code 8 and 1.20 V, where it puts the carrier at 2.44 GHz at tt, and .noise at the DC point gives each element's noise. The thermal term is Leeson's, with the pair's and the tail's noise factor after Rael and Abidi, "Physical processes of phase noise in differential LC oscillators". The tune node and the varactor gates add FM terms through their Kvco, and the tail's current noise, flicker included, adds an AM-to-FM term through df/dI_tail.
+The phase noise is an estimate, because ngspice has no periodic noise analysis. The model gives the carrier, amplitude and loaded Q at code 8 and 1.23 V, where it puts the carrier at 2.44 GHz at tt, and .noise at the DC point gives each element's noise. The thermal term is Leeson's, with the pair's and the tail's noise factor after Rael and Abidi, "Physical processes of phase noise in differential LC oscillators". The tune node and the varactor gates add FM terms through their Kvco, and the tail's current noise, flicker included, adds an AM-to-FM term through df/dI_tail.
 
-At 1 MHz the estimate is -110.4 dBc/Hz (whole run), against -110 dBc/Hz for the stretch row. The largest at 1 MHz is the tune node's FM term. The sweep below repeats the estimate at each offset, at the model bench's noise point (phase-noise run).
+At 1 MHz the estimate is -114.0 dBc/Hz (whole run), against -110 dBc/Hz for the stretch row. The largest at 1 MHz is the varactor gates' FM term. The sweep below repeats the estimate at each offset, at the model bench's noise point (phase-noise run).
 
 | Offset | tank, pair and tail (Leeson) | tune node (FM) | varactor gates (FM) | tail, AM to FM | Total |
 |---|---|---|---|---|---|
-| 10 kHz | -81.5 | -73.6 | -60.9 | -46.7 | -46.5 |
-| 30 kHz | -91.0 | -83.1 | -70.6 | -64.9 | -63.8 |
-| 100 kHz | -101.5 | -93.6 | -82.4 | -84.7 | -80.2 |
-| 300 kHz | -111.0 | -103.1 | -97.1 | -101.5 | -94.9 |
-| 1 MHz | -121.5 | -113.7 | -116.6 | -117.2 | -110.4 |
-| 3 MHz | -131.0 | -124.3 | -132.9 | -130.0 | -122.2 |
-| 10 MHz | -141.5 | -139.9 | -147.5 | -142.9 | -136.2 |
+| 10 kHz | -80.7 | -80.4 | -60.4 | -55.2 | -54.0 |
+| 30 kHz | -90.3 | -89.9 | -70.1 | -73.4 | -68.4 |
+| 100 kHz | -100.7 | -100.4 | -82.2 | -93.1 | -81.8 |
+| 300 kHz | -110.3 | -109.9 | -97.5 | -109.8 | -96.8 |
+| 1 MHz | -120.7 | -120.4 | -117.1 | -125.3 | -114.0 |
+| 3 MHz | -130.3 | -130.0 | -133.1 | -137.6 | -125.9 |
+| 10 MHz | -140.7 | -141.5 | -146.2 | -150.0 | -137.2 |
 
 All terms are in dBc/Hz.
 
 ![Phase-noise estimate, Leeson estimate, tt, extracted core, phase-noise run (build/datasheet/phase_noise)](phase_noise.png)
 
-The noise factor is 7.46. At f0 the noise at the tank of each group of elements, against the inductor's own loss, is as follows:
+The noise factor is 6.73. At f0 the noise at the tank of each group of elements, against the inductor's own loss, is as follows:
 
 | Group | Noise against the inductor's loss |
 |---|---|
-| pair channels | 7.895 |
-| pair gate resistance | 0.879 |
+| pair channels | 6.758 |
+| pair gate resistance | 0.688 |
 | tail | 0.000 |
 | bank switches | 0.056 |
-| bank and varactor resistors | 0.037 |
+| bank and varactor resistors | 0.036 |
 | varactor devices | 0.003 |
 | buffer | 0.004 |
 | tank loss | 1.000 |
-| tank wiring | 0.079 |
+| tank wiring | 0.077 |
 | bench, not counted | 0.000 |
 
 ## Noise at the vtune pin
 
-Noise at the vtune pin is converted to phase noise through Kvco. At 1 MHz, 1 nV/rtHz at the pin gives -130.5 dBc/Hz at code 8 and 1.20 V (whole run), and the term grows by 20 dB for each tenfold increase in the source's density. It falls by 20 dB a decade of offset. For example, a 10 kohm source at 27 C (12.9 nV/rtHz) gives -108.3 dBc/Hz at 1 MHz. That is the testbenches' own vtune feed, which the estimate above leaves out.
+Noise at the vtune pin is converted to phase noise through Kvco. At 1 MHz, 1 nV/rtHz at the pin gives -129.7 dBc/Hz at code 8 and 1.23 V (whole run), and the term grows by 20 dB for each tenfold increase in the source's density. It falls by 20 dB a decade of offset. For example, a 10 kohm source at 27 C (12.9 nV/rtHz) gives -107.5 dBc/Hz at 1 MHz. That is the testbenches' own vtune feed, which the estimate above leaves out.
 
-The macro's own noise at 1 MHz is 6.76 nV/rtHz at the tune node and 5.34 nV/rtHz in the varactor gates' common mode. The pin reaches the tune node with a transfer of 0.981 at 1 MHz.
+The macro's own noise at 1 MHz is 2.90 nV/rtHz at the tune node and 4.70 nV/rtHz in the varactor gates' common mode. The pin reaches the tune node with a transfer of 0.998 at 1 MHz.
 
 | Offset | Phase noise for 1 nV/rtHz at vtune |
 |---|---|
-| 10 kHz | -90.3 dBc/Hz |
-| 30 kHz | -99.9 dBc/Hz |
-| 100 kHz | -110.3 dBc/Hz |
-| 300 kHz | -119.9 dBc/Hz |
-| 1 MHz | -130.5 dBc/Hz |
-| 3 MHz | -141.0 dBc/Hz |
-| 10 MHz | -156.8 dBc/Hz |
+| 10 kHz | -89.6 dBc/Hz |
+| 30 kHz | -99.2 dBc/Hz |
+| 100 kHz | -109.6 dBc/Hz |
+| 300 kHz | -119.2 dBc/Hz |
+| 1 MHz | -129.7 dBc/Hz |
+| 3 MHz | -139.3 dBc/Hz |
+| 10 MHz | -150.8 dBc/Hz |
 
 ## Temperature
 
@@ -190,20 +200,21 @@ The drift bench runs code 7 at 0.9 V at -40, 27 and 125 C, at each corner's proc
 
 | Corner | -40 C | 27 C | 125 C | Drift |
 |---|---|---|---|---|
-| tt | 2566.1 MHz | 2548.9 MHz | 2503.3 MHz | 2.46% |
-| ss_hot | 2505.8 MHz | 2487.2 MHz | 2436.7 MHz | 2.78% |
-| ss_cold | 2505.8 MHz | 2487.2 MHz | 2436.7 MHz | 2.78% |
-| ff_cold | 2624.1 MHz | 2608.0 MHz | 2565.8 MHz | 2.24% |
+| tt | 2585.6 MHz | 2567.2 MHz | 2517.5 MHz | 2.66% |
+| ss_hot | 2519.5 MHz | 2499.7 MHz | 2444.4 MHz | 3.00% |
+| ss_cold | 2519.5 MHz | 2499.7 MHz | 2444.4 MHz | 3.00% |
+| ff_cold | 2650.2 MHz | 2633.2 MHz | 2585.9 MHz | 2.44% |
+| ss_cold_high | 2544.0 MHz | 2533.1 MHz | 2496.5 MHz | 1.87% |
 
 The rows of ss_hot and ss_cold are equal, because they differ only in temperature, which the bench sets itself.
 
-The supply current at tt, code 7 and 0.9 V, from the osc deck over temperature (supply run, extracted), is highest at 125 C with 6.32 mA. The frequency is read over the last 20 cycles before 250 ns.
+The supply current at tt, code 7 and 0.9 V, from the osc deck over temperature (supply run, extracted), is highest at 125 C with 5.74 mA. The frequency is read over the last 20 cycles before 250 ns.
 
 | Temperature | Supply current | Frequency at 250 ns |
 |---|---|---|
-| -40 C | 6.18 mA | 2566.5 MHz |
-| 27 C | 6.24 mA | 2546.9 MHz |
-| 125 C | 6.32 mA | 2497.1 MHz |
+| -40 C | 5.63 mA | 2579.3 MHz |
+| 27 C | 5.69 mA | 2560.4 MHz |
+| 125 C | 5.74 mA | 2509.8 MHz |
 
 ![Frequency and supply current over temperature, drift: whole run (build/signoff/vco); current: supply run (build/datasheet/supply_temperature); extracted core](temperature.png)
 
@@ -222,7 +233,7 @@ make inductor-q (build/inductor.log) runs negr at ss_hot with the tank's Q swept
 | 8 | 2.647 |
 | 8.5 | 2.789 |
 | 9 | 2.928 |
-| 9.5 | 3.065 |
+| 9.5 | 3.064 |
 | 10 | 3.199 |
 
 ## Band trim on the tester
@@ -233,35 +244,32 @@ You trim the band once on the tester, at 27 C and 1.8 V. For every code from 0 t
 python3 -m vco.trim counts.txt
 ```
 
-The trim prints the code, and the margins of its lower and upper edges after the guard bands, as `code = N`, `margin_low_mhz = X` and `margin_high_mhz = Y`. Program the printed code into b3..b0. The code is the one whose smaller edge margin is largest after a guard of 74 MHz at the lower edge and 19 MHz at the upper. The guards hold the edges' worst drift from the tester's conditions to the supply and temperature extremes, 70.5 MHz upward and 15 MHz downward, with 4 MHz of margin each. Either tuning sign is accepted, because a code's band runs from the lower to the higher of its two counts.
+The trim prints the code, and the margins of its lower and upper edges after the guard bands, as `code = N`, `margin_low_mhz = X` and `margin_high_mhz = Y`. Program the printed code into b3..b0. The code is the one whose smaller edge margin is largest after a guard of 70 MHz at the lower edge and 19 MHz at the upper. The guards hold the edges' worst drift from the tester's conditions to the supply and temperature extremes, 66.3 MHz upward and 15.2 MHz downward, with 4 MHz of margin each. Either tuning sign is accepted, because a code's band runs from the lower to the higher of its two counts.
 
 The first lines of the counts file that the tt run of the trim bench (whole run) gives are:
 
 ```
-0 0.3 173647
-0 1.5 156757
-1 0.3 171581
-1 1.5 155229
+0 0.3 176586
+0 1.5 157938
+1 0.3 174215
+1 1.5 156261
 ```
 
-From all 32 counts the trim picks code 9, with 14.2 MHz at the lower edge and 25.9 MHz at the upper. The trim bench picks a code in this way at each corner and sample, and then runs it at the four supply and temperature extremes:
+From all 32 counts the trim picks code 9, with 15.9 MHz at the lower edge and 38.1 MHz at the upper. The trim bench picks a code in this way at tt, ss_hot and ff_cold, the corners at which the lock holds tuning_coverage, and at each sample, and then runs it at the four supply and temperature extremes:
 
 | Corner | Code | Coverage margin (MHz) | Lower edge rise (MHz) | Upper edge fall (MHz) |
 |---|---|---|---|---|
-| tt | 9 | 32.0 | 52.2 | 12.8 |
-| tt, sample 1 | 9 | 32.5 | 53.3 | 13.3 |
-| tt, sample 2 | 9 | 31.5 | 51.4 | 12.4 |
-| tt, sample 3 | 9 | 31.9 | 54.2 | 13.1 |
-| tt, sample 4 | 9 | 31.6 | 52.0 | 12.8 |
-| tt, sample 5 | 9 | 31.2 | 52.0 | 12.9 |
-| tt, sample 6 | 9 | 33.6 | 52.2 | 13.1 |
-| tt, sample 7 | 9 | 33.9 | 51.1 | 12.9 |
-| tt, sample 8 | 9 | 31.6 | 52.3 | 12.7 |
-| ss_hot | 7 | 32.8 | 70.4 | 12.1 |
-| ss_cold | 7 | 32.8 | 70.4 | 12.1 |
-| ff_cold | 12 | 21.4 | 35.1 | 12.3 |
-
-The rows of ss_hot and ss_cold are equal, because they differ only in temperature, which the bench sets itself.
+| tt | 9 | 36.0 | 49.9 | 12.9 |
+| tt, sample 1 | 9 | 37.7 | 48.7 | 13.0 |
+| tt, sample 2 | 9 | 35.4 | 50.2 | 13.0 |
+| tt, sample 3 | 9 | 35.8 | 49.9 | 13.1 |
+| tt, sample 4 | 9 | 35.6 | 50.0 | 13.1 |
+| tt, sample 5 | 9 | 35.2 | 50.5 | 12.9 |
+| tt, sample 6 | 9 | 35.2 | 50.4 | 12.8 |
+| tt, sample 7 | 9 | 36.0 | 49.8 | 13.0 |
+| tt, sample 8 | 9 | 35.5 | 50.2 | 13.1 |
+| ss_hot | 7 | 39.4 | 66.3 | 12.5 |
+| ff_cold | 12 | 27.8 | 34.4 | 13.0 |
 
 The trim prints `error: trim:` and the reason, and exits with 1, for a file that it can't use:
 
@@ -281,18 +289,19 @@ The pair, tail, bank and varactors are drawn by the scripts in layout/ (make gds
 | Block | Size | Area | DRC | LVS | Sign-off |
 |---|---|---|---|---|---|
 | vco_pair | 27.4 x 26.7 um | 730 um2 | pass, no violation | pass, 2 devices and 6 ports match | PASS |
-| vco_tail | 130.1 x 108.4 um | 14094 um2 | pass, no violation | pass, 36 devices and 6 ports match | PASS |
+| vco_tail | 169.4 x 133.1 um | 22551 um2 | pass, no violation | pass, 96 devices and 10 ports match | PASS |
 | vco_bank | 210.4 x 68.7 um | 14459 um2 | pass, no violation | pass, 105 devices and 8 ports match | PASS |
-| vco_varactor | 137.8 x 128.1 um | 17657 um2 | pass, no violation | pass, 78 devices and 5 ports match | PASS |
+| vco_varactor | 137.8 x 160.1 um | 22069 um2 | pass, no violation | pass, 82 devices and 5 ports match | PASS |
 
 Each block's configuration holds one row of its own block bench, run at tt, ss_hot and ff_cold:
 
 | Block | Row | Limit | Worst | Where | Status, from | Run |
 |---|---|---|---|---|---|---|
 | vco_pair | Small-signal transconductance of one device, gates driven differentially, each device at 2.25 mA | at least 28 mS | 29.68 mS | ss_hot | met, extracted | vco_pair run |
-| vco_tail | Tail current with the tail node at 0.55 V, en high | 4.35 to 4.65 mA | 4.527 mA | ff_cold | met, extracted | vco_tail run |
+| vco_tail | Tail current with the tail node at 0.55 V, en high, code 15 | 4.35 to 4.65 mA | 4.530 mA | ff_cold, code 15 | met, extracted | vco_tail run |
+| vco_tail | Tail current with the tail node at 0.55 V, en high, code 0, where only the base segment carries | 2.9 to 3.1 mA | 3.020 mA | ff_cold, code 0 | met, extracted | vco_tail run |
 | vco_bank | Capacitance a side added by one LSB unit, from code 0 to code 15 at 2.4 GHz | 55 to 90 fF | 61.02 fF | ff_cold | met, extracted | vco_bank run |
-| vco_varactor | Quality factor of the path from one tank side through its coupling MIMs and varactors, at vtune 1.5 V and 2.4 GHz | at least 290 | 298.1 | ff_cold | met, extracted | vco_varactor run |
+| vco_varactor | Quality factor of the path from one tank side through its coupling MIMs and varactors, at vtune 1.5 V and 2.4 GHz | at least 290 | 298.9 | ff_cold | met, extracted | vco_varactor run |
 
 The pin places below are the label origins in build/gds, measured from the lower-left corner of each block's bounding box, in um.
 
@@ -304,12 +313,16 @@ The pin places below are the label origins in build/gds, measured from the lower
 | vco_pair | `tankn` | met4 | 13.68 | 8.04 |
 | vco_pair | `tankp` | met4 | 13.68 | 18.64 |
 | vco_pair | `vss` | met1 | 0.33 | 13.34 |
-| vco_tail | `en` | met2 | 26.97 | 81.47 |
-| vco_tail | `iref` | met2 | 127.61 | 65.84 |
-| vco_tail | `nbias` | met2 | 2.93 | 94.00 |
-| vco_tail | `tail` | met4 | 64.92 | 74.45 |
-| vco_tail | `vdd` | met2 | 3.99 | 89.80 |
-| vco_tail | `vss` | met3 | 1.85 | 69.36 |
+| vco_tail | `b0` | met2 | 19.07 | 89.06 |
+| vco_tail | `b1` | met2 | 28.14 | 91.17 |
+| vco_tail | `b2` | met2 | 37.20 | 93.27 |
+| vco_tail | `b3` | met2 | 43.54 | 95.37 |
+| vco_tail | `en` | met2 | 26.97 | 86.27 |
+| vco_tail | `iref` | met2 | 165.41 | 65.84 |
+| vco_tail | `nbias` | met2 | 2.93 | 112.80 |
+| vco_tail | `tail` | met3 | 84.14 | 76.45 |
+| vco_tail | `vdd` | met2 | 3.99 | 105.80 |
+| vco_tail | `vss` | met3 | 1.85 | 70.36 |
 | vco_bank | `b0` | met3 | 209.90 | 42.16 |
 | vco_bank | `b1` | met3 | 209.90 | 42.96 |
 | vco_bank | `b2` | met3 | 209.90 | 26.56 |
@@ -318,14 +331,14 @@ The pin places below are the label origins in build/gds, measured from the lower
 | vco_bank | `tankp` | met4 | 1.50 | 49.16 |
 | vco_bank | `vdd` | met2 | 127.00 | 34.36 |
 | vco_bank | `vss` | met2 | 126.20 | 34.36 |
-| vco_varactor | `gaten` | met3 | 98.81 | 110.53 |
-| vco_varactor | `gatep` | met3 | 39.01 | 108.53 |
-| vco_varactor | `tankn` | met4 | 136.50 | 127.13 |
-| vco_varactor | `tankp` | met4 | 1.30 | 127.13 |
-| vco_varactor | `tune` | met3 | 42.51 | 17.93 |
-| vco_varactor | `vdd` | met2 | 41.21 | 107.13 |
-| vco_varactor | `vss` | met1 | 1.12 | 0.53 |
-| vco_varactor | `vtune` | met1 | 0.62 | 10.92 |
+| vco_varactor | `gaten` | met3 | 98.81 | 142.54 |
+| vco_varactor | `gatep` | met3 | 39.01 | 140.54 |
+| vco_varactor | `tankn` | met4 | 136.50 | 159.14 |
+| vco_varactor | `tankp` | met4 | 1.30 | 159.14 |
+| vco_varactor | `tune` | met3 | 42.51 | 49.94 |
+| vco_varactor | `vdd` | met2 | 41.21 | 139.15 |
+| vco_varactor | `vss` | met1 | 1.12 | 32.54 |
+| vco_varactor | `vtune` | met1 | 0.62 | 42.93 |
 
 ![vco_pair, from make gds, drawn layout](layout_vco_pair.png)
 ![vco_tail, from make gds, drawn layout](layout_vco_tail.png)

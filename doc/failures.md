@@ -258,3 +258,15 @@ nothing. The osc bench reads the oxide at that time, so the reading at code 0 wo
 taken about 7% under the settled current. The kick is now 10 fingers, sized for code 0 at the cold
 corners: 250 ns after enable the tail lies 1.6 to 3.7% above its settled current at code 0 and 1.0
 to 9.1% above at code 15 over tt, ss_hot, ff_cold and ss_cold_high.
+
+## Whole run past 30 minutes with the fifth corner and the segmented tail
+
+`signoff run signoff/vco.toml` took 28 min 48 s on the 8 cores with the fifth corner and the tail
+whose current follows the band code (spec 1380 s, faults 347 s), which with the blocks' runs, the
+tests and the set-up would have put CI past 30 minutes. A profile of 30 ns of the osc deck at tt
+(ngspice outside the benches) took 11.3 s, 3.4 s with the bank and tail from their schematics: their
+extracted res_high_po segments (600 in the bank, 164 in the tail) and 3500 parasitic capacitors set
+most of it. The transient and AC benches now run on ngspice's KLU solver, which took the same 30 ns in
+9.2 s and read the same frequency within 4 kHz, and the .noise decks of the Leeson estimate include a
+copy of the header without KLU, since KLU stops .noise. The spec stage then took 1001 s and the
+faults 276 s, and the clean-clone CI 22 min 53 s.
