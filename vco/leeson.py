@@ -331,10 +331,15 @@ def standalone_session(corner_name="tt", schematic=False):
     return session
 
 
+def noise_header_path(session):
+    """Where the noise decks' copy of the session's header lies."""
+    return Path(session.folder) / "noise_header.spice"
+
+
 def sparse_header(session):
     """The session's header with KLU taken out of its option lines: the transient benches may run on KLU,
     but .noise runs on Sparse only."""
-    path = Path(session.folder) / "noise_header.spice"
+    path = noise_header_path(session)
     lines = [re.sub(r"(?i)\s+klu\b", "", line) if re.match(r"(?i)^\s*\.options?\b", line) else line
              for line in Path(session.header).read_text().splitlines()]
     path.write_text("\n".join(lines) + "\n")
@@ -355,7 +360,7 @@ def run_deck(session, name, text):
     deck.write_text(text)
 
     # KLU gives wrong .noise results, so no line of ours may turn it on
-    for source in (deck, Path(session.folder) / "noise_header.spice", session.netlist):
+    for source in (deck, noise_header_path(session), session.netlist):
         found = _klu_lines(Path(source).read_text(errors="replace"))
         if found:
             raise RuntimeError(f"{source} turns on KLU, which breaks .noise: {found[0].strip()}")
