@@ -368,3 +368,8 @@ its schematic.
        hold their decks as strings.
      - Built in the work on the datasheet that follows the macro.
      - Not yet covered.
+   * - datasheet conditions
+     - Printed coverage margins were one pick's; a high band bit draws 13 uA, not 10; start-up within
+       200 ns needs iref flowing first.
+     - The datasheet and overview state each condition.
+     - No test; the generator writes them.

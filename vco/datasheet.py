@@ -37,8 +37,8 @@ KICK_V = 1e-3
 
 SHORT_NAMES = {
     "startup_time": "Start-up to 90% of the final amplitude",
-    "tuning_coverage": "Coverage margin after trim",
-    "tuning_coverage_mismatch": "Coverage margin after trim, mismatch samples",
+    "tuning_coverage": "Coverage margin after trim, of the code picked in this run",
+    "tuning_coverage_mismatch": "Coverage margin after trim, of the code picked in this run, mismatch samples",
     "band_overlap": "Overlap of adjacent codes",
     "negative_conductance": "Negative conductance over tank loss",
     "buffer_swing": "Output swing, differential peak-to-peak",
@@ -53,15 +53,23 @@ SHORT_NAMES = {
     "model_startup": "Start-up margin of the model",
 }
 
-# each band bit drives its segment switch through a 10k/190k divider between the pin and its inverse
-BIT_LOAD = "its driver sources about 10 uA when high and sinks it when low"
+# Each band bit pin carries the tail's 10k/190k switch divider, between the pin and its inverse, and the
+# bank's 20k/380k switch-gate divider, from the pin to vss: 9 and 4.5 uA at 1.8 V while the bit is high,
+# and the tail's 9 uA alone, into the pin, while it is low.
+BIT_LOAD = ("its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and "
+            "sinks about 9 uA when low")
+
+# The tail mirror's gate is fed from iref through 2.2 Mohm with 10.8 pF, a time constant near 24 us.
+IREF_FIRST = ("iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with "
+              "10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start "
+              "within 200 ns.")
 
 # direction, level and load of each port of vco_top
 PINS = {
     "vdd": ("supply", "{supply}", "tank centre tap, varactor n-well and follower drains"),
     "vss": ("ground", "0 V", "every block's ground"),
-    "en": ("input", "CMOS, 0 or vdd", "high enables the tail and the buffer sinks, with 0.1 pF to vss inside"),
-    "iref": ("input", "100 uA into the pin", "reference current for the tail mirror"),
+    "en": ("input", "CMOS, 0 or vdd", f"high enables the tail and the buffer sinks, with 0.1 pF to vss inside. {IREF_FIRST}"),
+    "iref": ("input", "100 uA into the pin", f"reference current for the tail mirror. {IREF_FIRST}"),
     "vtune": ("input", "{tuning}", "fine tuning, a higher voltage gives a lower frequency"),
     "b0": ("input", "CMOS, 0 or vdd", f"band code, LSB; adds 0.1 mA of tail current; {BIT_LOAD}"),
     "b1": ("input", "CMOS, 0 or vdd", f"band code; adds 0.2 mA of tail current; {BIT_LOAD}"),
@@ -70,6 +78,14 @@ PINS = {
     "outp": ("output", "about 0.8 V DC", "buffered output, drives 50 fF"),
     "outn": ("output", "about 0.8 V DC", "buffered output, drives 50 fF"),
 }
+
+
+def coverage_words():
+    """What a printed coverage margin is worth to a die: only the trim's own margin and the guards' excess."""
+    return ("Each margin is that of the code picked in this run. Counts a few MHz away pick a neighbouring code, so "
+            "count only on the trim's printed margin plus the guards' excess over the worst drift, "
+            f"{trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ:.1f} MHz at the lower edge and "
+            f"{trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ:.1f} MHz at the upper.")
 
 
 class MissingInput(Exception):
@@ -829,11 +845,18 @@ class Datasheet:
             buffer_note = (f" Note that {', '.join(blocks)} is not drawn, so each run simulates it from its schematic. "
                            "signoff's own netlist column then reads schematic for the macro's rows, although the four "
                            "drawn blocks are extracted in every run marked extracted here.")
+        coverage_note = []
+        if "tuning_coverage" in rows or "tuning_coverage_mismatch" in rows:
+            coverage_note = [
+                "The coverage rows give the least margin, over the supply and temperature extremes, of the code that the "
+                "trim bench picked at each corner or sample, so their worst figure is not a bound for a die. "
+                + coverage_words(), ""]
         return [
             "Each row gives its worst figure over the locked corners and, where the row asks for them, over the eight "
             "fixed-seed mismatch samples at tt. The typical column gives the row's figures at tt." + buffer_note,
             "",
             *table(("Parameter", "Limit", "Worst", "Where", "Typical", "Status, from", "Run"), body), "",
+            *coverage_note,
             "A stretch row is reported and gates no release. The model rows compare the Python model, built from block "
             "benches at each corner, with the extracted transistors. The phase-noise figure is a Leeson estimate from "
             ".noise at the DC point, because ngspice has no periodic noise analysis." + coverage,
@@ -934,6 +957,7 @@ class Datasheet:
             f"reaches 90% of its final value {figure_text(t90)} ns after en crosses vdd/2 ({self.cite(run)}, "
             f"{run.netlist}). {onset}", "",
             f"![Start-up from enable, {caption}](startup.png)", "",
+            "The osc bench starts from its operating point, with iref flowing and en low. " + IREF_FIRST, "",
             "The frequency settles more slowly than the amplitude, because the varactors' gate bias moves while their "
             "gate current builds up with the swing. The 4 us runs of make settle give the distance of each early reading "
             "from the settled frequency.",
@@ -1122,6 +1146,9 @@ class Datasheet:
             f"{joined(held)}, the corners at which the lock holds tuning_coverage, and at each sample, and then runs it "
             "at the four supply and temperature extremes:", "",
             *table(("Corner", "Code", "Coverage margin (MHz)", "Lower edge rise (MHz)", "Upper edge fall (MHz)"), rows), "",
+            f"{coverage_words()} For the counts of tt above, that is "
+            f"{picked.margin_low_mhz + trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ:.1f} MHz at the lower edge and "
+            f"{picked.margin_high_mhz + trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ:.1f} MHz at the upper.", "",
             *([same, ""] if same else []),
             "The trim prints `error: trim:` and the reason, and exits with 1, for a file that it can't use:", "",
             *table(("Condition", "Message"), errors),

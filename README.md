@@ -67,6 +67,12 @@ corners and low at ff_cold. The runs are of this revision's circuit, made on 202
 | phase_noise (stretch), an estimate | at most -110 dBc/Hz | - | -112.9 dBc/Hz | -114.0 dBc/Hz: tank -120.7, tune -120.4, gates -117.1, tail AM to FM -125.3 |
 | temperature_drift (stretch) | at most 1.5% | 3.54%, ss_hot and ss_cold | 3.84%, missed, ss_hot and ss_cold | 3.00%, missed, ss_hot and ss_cold |
 
+The coverage margins in the table are the least, over the supply and temperature extremes, of the
+code that the trim picked at each corner or sample, and no bound for a die. Each margin is that of the
+code picked in this run. Counts a few MHz away pick a neighbouring code, so count only on the trim's
+printed margin plus the guards' excess over the worst drift, 3.7 MHz at the lower edge and 3.8 MHz at
+the upper (see Using the macro).
+
 The circuit is centred on its extracted core. The drawn blocks add about 300 fF a side of wiring and
 gate capacitance that the schematic lacks. On the schematic every band therefore lies about 200 MHz
 higher, and the varactor gates, with less fixed capacitance beside them, swing further. The schematic
@@ -386,10 +392,10 @@ mostly set.
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | tank centre tap, varactor n-well, follower drains |
 | vss | ground | 0 V | |
-| en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside |
-| iref | input | 100 uA sunk | reference current from the chip's bias |
+| en | input | CMOS | 1 turns on the tail and the buffer sinks; 0.1 pF to vss inside. iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with 10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start within 200 ns. |
+| iref | input | 100 uA sunk | reference current from the chip's bias. iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with 10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start within 200 ns. |
 | vtune | input | 0.3 to 1.5 V | fine tuning, higher vtune gives lower frequency; 0.5 kohm and 7.9 pF inside; sinks the varactors' rectified current, about 0.7 uA at tt, code 7 and 1.2 V; -129.7 dBc/Hz at 1 MHz for each 1 nV/rtHz on it |
-| b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band. Each bit also switches its share of the tail current and carries 10 uA through the tail's switch divider |
+| b3..b0 | input | CMOS | band code, b3 the MSB, code 15 the lowest band. Each bit also switches its share of the tail current; its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and sinks about 9 uA when low |
 | outp, outn | output | about 0.8 V DC | buffered differential output |
 
 Trim the band once on the tester. Count the output divided by 16 in a 1 ms gate for every code at
@@ -405,6 +411,8 @@ resistors and capacitors high, code 7, to 1.98 V and -40 C) and the upper edge f
 that and rounds. Over the eight samples the lower edge rises by 47.4 to 50.4 MHz and the upper edge
 falls by 12.6 to 13.0 MHz. The trim bench sets its own supply and temperature, so ss_hot_high repeats
 ss_hot's process and passives, and ff_hot_low repeats ff_cold's; each pair gave the same figures.
+A die can count on the two margins that the trim prints plus the guards' excess over the worst drift,
+3.7 MHz at the lower edge and 3.8 MHz at the upper, and on no more.
 
 ## Running it
 

@@ -14,13 +14,13 @@ The pins are listed in the port order of vco_top.
 |---|---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V | tank centre tap, varactor n-well and follower drains |
 | `vss` | ground | 0 V | every block's ground |
-| `en` | input | CMOS, 0 or vdd | high enables the tail and the buffer sinks, with 0.1 pF to vss inside |
-| `iref` | input | 100 uA into the pin | reference current for the tail mirror |
+| `en` | input | CMOS, 0 or vdd | high enables the tail and the buffer sinks, with 0.1 pF to vss inside. iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with 10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start within 200 ns. |
+| `iref` | input | 100 uA into the pin | reference current for the tail mirror. iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with 10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start within 200 ns. |
 | `vtune` | input | 0.3 to 1.5 V | fine tuning, a higher voltage gives a lower frequency |
-| `b0` | input | CMOS, 0 or vdd | band code, LSB; adds 0.1 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
-| `b1` | input | CMOS, 0 or vdd | band code; adds 0.2 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
-| `b2` | input | CMOS, 0 or vdd | band code; adds 0.4 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
-| `b3` | input | CMOS, 0 or vdd | band code, MSB (code 15 is the lowest band); adds 0.8 mA of tail current; its driver sources about 10 uA when high and sinks it when low |
+| `b0` | input | CMOS, 0 or vdd | band code, LSB; adds 0.1 mA of tail current; its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and sinks about 9 uA when low |
+| `b1` | input | CMOS, 0 or vdd | band code; adds 0.2 mA of tail current; its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and sinks about 9 uA when low |
+| `b2` | input | CMOS, 0 or vdd | band code; adds 0.4 mA of tail current; its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and sinks about 9 uA when low |
+| `b3` | input | CMOS, 0 or vdd | band code, MSB (code 15 is the lowest band); adds 0.8 mA of tail current; its driver sources about 13 uA when high (the tail's switch divider and the bank's gate divider) and sinks about 9 uA when low |
 | `outp` | output | about 0.8 V DC | buffered output, drives 50 fF |
 | `outn` | output | about 0.8 V DC | buffered output, drives 50 fF |
 
@@ -50,8 +50,8 @@ Each row gives its worst figure over the locked corners and, where the row asks 
 | Parameter | Limit | Worst | Where | Typical | Status, from | Run |
 |---|---|---|---|---|---|---|
 | Start-up to 90% of the final amplitude | at most 200 ns | 16.60 ns | ss_cold, code 15, 1.5 V | 12.68 to 14.24 ns | met, extracted | whole run |
-| Coverage margin after trim | at least 0 MHz | 27.80 MHz | ff_cold | 35.98 MHz | met, extracted | whole run |
-| Coverage margin after trim, mismatch samples | at least 0 MHz | 35.20 MHz | tt, sample 5 | 35.20 to 37.65 MHz (8 samples) | met, extracted | whole run |
+| Coverage margin after trim, of the code picked in this run | at least 0 MHz | 27.80 MHz | ff_cold | 35.98 MHz | met, extracted | whole run |
+| Coverage margin after trim, of the code picked in this run, mismatch samples | at least 0 MHz | 35.20 MHz | tt, sample 5 | 35.20 to 37.65 MHz (8 samples) | met, extracted | whole run |
 | Overlap of adjacent codes | at least 20 % | 85.26 % | ss_cold_high | 90.41 % | met, extracted | whole run |
 | Negative conductance over tank loss | at least 2.5 | 3.199 | ss_hot, code 15, 1.5 V | 3.872 to 4.825 | met, extracted | whole run |
 | Output swing, differential peak-to-peak | at least 0.3 V | 1.322 V | ss_hot, code 0, 1.5 V | 1.494 to 1.839 V | met, extracted | whole run |
@@ -65,6 +65,8 @@ Each row gives its worst figure over the locked corners and, where the row asks 
 | Wiring share of the tank loss (project row) | at least 1 % | 3.792 % | ff_cold, code 0, 0.3 V | 3.919 to 5.771 % | met, extracted | whole run |
 | Start-up margin of the model (project row) | at least 2.5 | 3.080 | ss_hot | 3.934 | met, model | whole run |
 | Largest gate-oxide voltage at 1.98 V and at -40 and 125 C, at code 0 and 0.3 V and code 15 and 1.5 V, at each corner's process (project row) | at most 1.98 V | 1.980 V | tt | 1.980 V | met, extracted | whole run |
+
+The coverage rows give the least margin, over the supply and temperature extremes, of the code that the trim bench picked at each corner or sample, so their worst figure is not a bound for a die. Each margin is that of the code picked in this run. Counts a few MHz away pick a neighbouring code, so count only on the trim's printed margin plus the guards' excess over the worst drift, 3.7 MHz at the lower edge and 3.8 MHz at the upper.
 
 A stretch row is reported and gates no release. The model rows compare the Python model, built from block benches at each corner, with the extracted transistors. The phase-noise figure is a Leeson estimate from .noise at the DC point, because ngspice has no periodic noise analysis.
 
@@ -140,6 +142,8 @@ The transistor curves below come from 25 ns frequency runs of the extracted core
 The tail turns on when en rises, and a 1 mV differential kick 9.9 ns after en stands for the imbalance that starts the oscillation. At tt, code 7 and 1.2 V the differential envelope reaches 90% of its final value 13.61 ns after en crosses vdd/2 (whole run, extracted). The envelope reaches 1 mV with the kick, 10.0 ns after en.
 
 ![Start-up from enable, osc bench, tt, code 7, 1.2 V, extracted core, whole run (build/signoff/vco)](startup.png)
+
+The osc bench starts from its operating point, with iref flowing and en low. iref must flow for at least 1 ms before en rises. The tail mirror's gate is fed through 2.2 Mohm with 10.8 pF, so with iref applied together with en, or at power-up with en high, the macro does not start within 200 ns.
 
 The frequency settles more slowly than the amplitude, because the varactors' gate bias moves while their gate current builds up with the swing. The 4 us runs of make settle give the distance of each early reading from the settled frequency.
 
@@ -270,6 +274,8 @@ From all 32 counts the trim picks code 9, with 15.9 MHz at the lower edge and 38
 | tt, sample 8 | 9 | 35.5 | 50.2 | 13.1 |
 | ss_hot | 7 | 39.4 | 66.3 | 12.5 |
 | ff_cold | 12 | 27.8 | 34.4 | 13.0 |
+
+Each margin is that of the code picked in this run. Counts a few MHz away pick a neighbouring code, so count only on the trim's printed margin plus the guards' excess over the worst drift, 3.7 MHz at the lower edge and 3.8 MHz at the upper. For the counts of tt above, that is 19.6 MHz at the lower edge and 41.9 MHz at the upper.
 
 The trim prints `error: trim:` and the reason, and exits with 1, for a file that it can't use:
 
