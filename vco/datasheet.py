@@ -80,12 +80,16 @@ PINS = {
 }
 
 
+# what each guard holds beyond the worst drift of its edge, lower and upper
+GUARD_EXCESS_LOW_MHZ = trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ
+GUARD_EXCESS_HIGH_MHZ = trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ
+
+
 def coverage_words():
     """What a printed coverage margin is worth to a die: only the trim's own margin and the guards' excess."""
     return ("Each margin is that of the code picked in this run. Counts a few MHz away pick a neighbouring code, so "
             "count only on the trim's printed margin plus the guards' excess over the worst drift, "
-            f"{trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ:.1f} MHz at the lower edge and "
-            f"{trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ:.1f} MHz at the upper.")
+            f"{GUARD_EXCESS_LOW_MHZ:.1f} MHz at the lower edge and {GUARD_EXCESS_HIGH_MHZ:.1f} MHz at the upper.")
 
 
 class MissingInput(Exception):
@@ -1147,8 +1151,8 @@ class Datasheet:
             "at the four supply and temperature extremes:", "",
             *table(("Corner", "Code", "Coverage margin (MHz)", "Lower edge rise (MHz)", "Upper edge fall (MHz)"), rows), "",
             f"{coverage_words()} For the counts of tt above, that is "
-            f"{picked.margin_low_mhz + trim.GUARD_LOW_MHZ - trim.DRIFT_LOW_MHZ:.1f} MHz at the lower edge and "
-            f"{picked.margin_high_mhz + trim.GUARD_HIGH_MHZ - trim.DRIFT_HIGH_MHZ:.1f} MHz at the upper.", "",
+            f"{picked.margin_low_mhz + GUARD_EXCESS_LOW_MHZ:.1f} MHz at the lower edge and "
+            f"{picked.margin_high_mhz + GUARD_EXCESS_HIGH_MHZ:.1f} MHz at the upper.", "",
             *([same, ""] if same else []),
             "The trim prints `error: trim:` and the reason, and exits with 1, for a file that it can't use:", "",
             *table(("Condition", "Message"), errors),
